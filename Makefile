@@ -1,0 +1,57 @@
+# ---------------------------------------------------------------------------
+# Makefile  build, convert, trim and test stage 1
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CORNERS := tt ss_hot ss_cold ff_cold
+
+.PHONY: all convert trim test unit-test signoff clean
+
+all: rtl
+
+include mk/rtl.mk
+
+# ===========================================================================
+# Main job at typical
+# ===========================================================================
+convert: rtl
+	$(SIGNOFF) sim signoff/stage1.toml convert --corner tt --out build/convert
+	@grep -h '^conversion' build/convert/spec/convert/tt/run.log | \
+	  awk '{ d = ($$5 > 0.9) ? "+1" : ($$6 > 0.9) ? " 0" : "-1"; \
+	         printf "vin %+8.4f V   D %s   residue %+8.4f V\n", $$3, d, $$4 }'
+
+# ===========================================================================
+# Production trim, 27 C and 1.8 V, every process corner and sample
+# ===========================================================================
+TRIM_SAMPLES ?= 5
+
+trim: rtl
+	@mkdir -p build/trim
+	@for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim signoff/stage1.toml trim --corner $$corner --samples 0 \
+	    --out build/trim/$$corner > build/trim/$$corner.txt 2>&1; \
+	  echo "$$corner: $$(grep -ho 'code=[0-9]*' build/trim/$$corner.txt | head -1)"; \
+	done
+	@for corner in tt ss_hot; do \
+	  $(SIGNOFF) sim signoff/stage1.toml trim --corner $$corner --samples $(TRIM_SAMPLES) \
+	    --out build/trim/$$corner.mc > build/trim/$$corner.mc.txt 2>&1; \
+	  echo "$$corner, $(TRIM_SAMPLES) samples: $$(grep -ho 'code=[0-9]*' build/trim/$$corner.mc.txt | tr '\n' ' ')"; \
+	done
+
+# ===========================================================================
+# Tests
+# ===========================================================================
+test: unit-test rtl-test signoff
+
+unit-test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

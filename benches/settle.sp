@@ -1,0 +1,67 @@
+settle: residue 40 ns into phi2 after a full-scale step, against its final value
+* ---------------------------------------------------------------------------
+* settle.sp  full-scale residue steps of both signs with phi2 held
+* ---------------------------------------------------------------------------
+.include ../spice/leaves.sp
+.include ../spice/parents.sp
+.include fixture.sp
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+.param vdd=1.8 vddd=1.8
+.csparam supply_logic = {vddd}
+.options reltol=1e-4
+
+* CLK stops low in the last slot of each phi2 for thold, so phi2 stays high
+* and the residue reaches its true final value
+.param thold = 300n
+.param stop1 = {18.2 * tclk}
+.param stop2 = {38.2 * tclk + thold}
+.csparam hold = {thold}
+.csparam clock = {tclk}
+.csparam rate  = {rate_msps}
+.csparam first_stop = {stop1}
+.csparam second_stop = {stop2}
+
+VDDA  vdda  0 {vdd}
+VDDD  vddd  0 {vddd}
+VCLK  clk_free 0 pulse(0 {vddd} {tclk / 2} 0.1n 0.1n {tclk / 2 - 0.1n} {tclk})
+VGATE clk_gate 0 pwl(0 1 {stop1} 1 {stop1 + 0.05n} 0 {stop1 + thold} 0 {stop1 + thold + 0.05n} 1
++ {stop2} 1 {stop2 + 0.05n} 0 {stop2 + thold} 0 {stop2 + thold + 0.05n} 1)
+BCLK  clk_source 0 v = v(clk_free) * v(clk_gate)
+RCLK  clk_source clk 50
+VEN   en    0 {vddd}
+VRST  rst_n 0 {vddd}
+
+* +0.6 V residue after stage 2 held -0.6 V, then the reverse; inputs and
+* load levels change while phi2 is held, away from any sampling
+VIND  vind  0 pwl(0 0.6 {stop1 + 100n} 0.6 {stop1 + 100.5n} -0.6)
+VLOAD vload 0 pwl(0 -0.6 {stop1 + 100n} -0.6 {stop1 + 100.5n} 0.6)
+
+X1 vinp vinn vrefp vrefn vcm outp outn clk rst_n en
++ trim0 trim1 trim2 trim3 trim4 dout0 dout1 dvalid ready vdda 0 vddd 0 stage1_awake
+
+.save v(outp) v(outn) v(x1.phi2)
+.tran 0.2n {stop2 + thold + 5n}
+
+.control
+run
+let residue = v(outp) - v(outn)
+let half = supply_logic / 2
+meas tran phi2_first when v(x1.phi2)=$&half rise=1
+meas tran phi2_second when v(x1.phi2)=$&half rise=2
+let judged = phi2_first + 8 * clock
+let final_from = first_stop + hold - 60n
+let final_to = first_stop + hold - 10n
+meas tran judged_plus find residue at=$&judged
+meas tran final_plus avg residue from=$&final_from to=$&final_to
+let error_plus_mv = 1e3 * (judged_plus - final_plus)
+echo "settle 1 $&error_plus_mv"
+let judged = phi2_second + 8 * clock
+let final_from = second_stop + hold - 60n
+let final_to = second_stop + hold - 10n
+meas tran judged_minus find residue at=$&judged
+meas tran final_minus avg residue from=$&final_from to=$&final_to
+let error_minus_mv = 1e3 * (judged_minus - final_minus)
+echo "settle -1 $&error_minus_mv"
+.endc
+.end

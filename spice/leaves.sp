@@ -1,0 +1,10 @@
+* ---------------------------------------------------------------------------
+* leaves.sp  leaf blocks of stage 1
+* ---------------------------------------------------------------------------
+.include ota.sp
+.include cmfb.sp
+.include bias.sp
+.include caparray.sp
+.include comparator.sp
+.include ladder.sp
+.include drivers.sp

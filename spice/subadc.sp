@@ -1,0 +1,13 @@
+* ---------------------------------------------------------------------------
+* subadc.sp  1.5-bit sub-ADC: ladder and two comparators
+* ---------------------------------------------------------------------------
+
+.subckt subadc VINP VINN VREFP VREFN LAT PDAB CMPH CMPL VDDA VSSA
+
+Xladder VREFP VREFN T38 T58 PDAB VSSA ladder
+
+* high threshold +Vref/4, low threshold -Vref/4
+Xhigh VINP VINN T58 T38 LAT CMPH CMPHB VDDA VSSA comparator
+Xlow  VINP VINN T38 T58 LAT CMPL CMPLB VDDA VSSA comparator
+
+.ends subadc

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# gates.py  synthesise stage1_ctrl to kit cells as SPICE
+# ---------------------------------------------------------------------------
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT     = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+CELLS    = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd"
+LIBERTY  = CELLS / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+SPICE    = CELLS / "spice/sky130_fd_sc_hd.spice"
+PREFIX   = "sky130_fd_sc_hd__"
+BUFFER   = PREFIX + "buf_1"
+
+# ---------------------------------------------------------------------------
+# Pin map
+# ---------------------------------------------------------------------------
+# Subcircuit pins in the order of stage1_ctrl_cosim, each with its RTL bit
+PINS = [
+    ("CLK",    "clk",     0), ("RST_N",  "rst_n",   0),
+    ("EN",     "en",      0), ("TRIM0",  "trim",    0),
+    ("TRIM1",  "trim",    1), ("TRIM2",  "trim",    2),
+    ("TRIM3",  "trim",    3), ("TRIM4",  "trim",    4),
+    ("CMPH",   "cmp_hi",  0), ("CMPL",   "cmp_lo",  0),
+    ("PHI1",   "phi1",    0), ("PHI1E",  "phi1e",   0),
+    ("PHI2",   "phi2",    0), ("LATCH",  "latch",   0),
+    ("SELP",   "sel_p",   0), ("SELN",   "sel_n",   0),
+    ("SELZ",   "sel_z",   0), ("PRE",    "preset",  0),
+    ("PD",     "pd",      0), ("TQ0",    "trim_q",  0),
+    ("TQ1",    "trim_q",  1), ("TQ2",    "trim_q",  2),
+    ("TQ3",    "trim_q",  3), ("TQ4",    "trim_q",  4),
+    ("DOUT0",  "dout",    0), ("DOUT1",  "dout",    1),
+    ("DVALID", "dvalid",  0), ("READY",  "ready",   0),
+]
+SUPPLIES = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSSD", "VNB": "VSSD"}
+
+# Clock gates and the low-power cells carry pins or behaviour that the
+# controller must not depend on.
+EXCLUDED = ["*dlclkp*", "*sdlclkp*", "*lpflow*", "*probe*"]
+
+
+def spice_pins(path):
+    """Pin order of every subcircuit in the kit's cell netlist."""
+    pins = {}
+    text = re.sub(r"\n\+", " ", path.read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            pins[words[1]] = words[2:]
+    return pins
+
+
+def liberty_outputs(path):
+    """Output pins of every cell in the Liberty file."""
+    outputs, cell, pin = {}, None, None
+    for line in path.read_text().splitlines():
+        if found := re.match(r'\s*cell\s*\(\s*"?(\w+)"?\s*\)', line):
+            cell = found.group(1)
+            outputs[cell] = set()
+        elif found := re.match(r'\s*pin\s*\(\s*"?(\w+)"?\s*\)', line):
+            pin = found.group(1)
+        elif re.match(r'\s*direction\s*:\s*"?output', line) and cell:
+            outputs[cell].add(pin)
+    return outputs
+
+
+def yosys_script(json_path, stat_path, verilog_path, dont_use):
+    flags = " ".join(f"-dont_use {name}" for name in dont_use)
+    lines = [
+        f"read_liberty -lib {LIBERTY}",
+        f"read_slang {ROOT / 'rtl/stage1_ctrl.sv'} --top stage1_ctrl",
+        "synth -top stage1_ctrl -flatten",
+        f"dfflibmap -liberty {LIBERTY} {flags}",
+        f"abc -liberty {LIBERTY} {flags}",
+        "opt_clean -purge",
+        f"hilomap -singleton -hicell {PREFIX}conb_1 HI -locell {PREFIX}conb_1 LO",
+        "check -assert",
+        f"tee -o {stat_path} stat -liberty {LIBERTY}",
+        f"write_json {json_path}",
+    ]
+    if verilog_path:
+        lines.append(f"write_verilog -noattr {verilog_path}")
+    return "\n".join(lines) + "\n"
+
+
+def node_names(module):
+    """SPICE node for every net bit, and the pins that need a buffer.
+
+    Yosys merges equal flops (phi2 and dvalid), and a subcircuit cannot join
+    two pins without an element, so each later pin on a net gets a buffer.
+    """
+    names, buffered = {}, []
+    for pin, port, index in PINS:
+        bit = module["ports"][port]["bits"][index]
+        if bit in names:
+            buffered.append((names[bit], pin))
+        else:
+            names[bit] = pin
+    for wire, net in sorted(module["netnames"].items(), key=lambda w: len(w[0])):
+        if net.get("hide_name"):
+            continue
+        width = len(net["bits"])
+        for index, bit in enumerate(net["bits"]):
+            if isinstance(bit, int) and bit not in names:
+                label = wire if width == 1 else f"{wire}_{index}"
+                names[bit] = "n_" + re.sub(r"[^A-Za-z0-9_]", "_", label)
+    return names, buffered
+
+
+def netlist(module, pin_orders, outputs):
+    names, buffered = node_names(module)
+    cells = sorted(module["cells"].items())
+    for source, pin in buffered:
+        cells.append((f"buffer_{pin}", {"type": BUFFER,
+                                         "connections": {"A": [source],
+                                                         "X": [pin]}}))
+        names[source], names[pin] = source, pin
+    lines = [
+        "* " + "-" * 75,
+        "* stage1_ctrl_gates.sp  generated by tools/gates.py, do not edit",
+        "* " + "-" * 75,
+        f"* {len(cells)} cells from rtl/stage1_ctrl.sv, tt liberty",
+        "",
+        ".subckt stage1_ctrl_gates " + " ".join(pin for pin, _, _ in PINS)
+        + " VDDD VSSD",
+    ]
+    for number, (name, cell) in enumerate(cells, 1):
+        kind = cell["type"]
+        if kind not in pin_orders:
+            sys.exit(f"gates.py: {kind} has no SPICE subcircuit in the kit")
+        nodes = []
+        for pin in pin_orders[kind]:
+            if pin in SUPPLIES:
+                nodes.append(SUPPLIES[pin])
+                continue
+            bits = cell["connections"].get(pin)
+            if not bits:
+                if pin not in outputs[kind]:
+                    sys.exit(f"gates.py: {name} leaves input {pin} of {kind} open")
+                nodes.append(f"n_open_{number}_{pin}")
+                continue
+            bit = bits[0]
+            if bit in ("0", "1"):
+                nodes.append("VDDD" if bit == "1" else "VSSD")
+            elif bit in ("x", "z"):
+                sys.exit(f"gates.py: {name} pin {pin} is undriven")
+            else:
+                nodes.append(names.setdefault(bit, f"n_{bit}"))
+        lines.append(f"X{number} " + " ".join(nodes) + f" {kind}")
+    lines += [".ends", ""]
+    return "\n".join(lines), len(cells)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="stage1_ctrl as kit cells in SPICE")
+    parser.add_argument("--output", type=Path,
+                        default=ROOT / "spice/stage1_ctrl_gates.sp")
+    parser.add_argument("--verilog", type=Path,
+                        help="also write the mapped netlist as Verilog")
+    arguments = parser.parse_args()
+
+    pin_orders = spice_pins(SPICE)
+    outputs = liberty_outputs(LIBERTY)
+    dont_use = EXCLUDED + sorted(set(outputs) - set(pin_orders))
+
+    with tempfile.TemporaryDirectory() as work:
+        json_path = Path(work) / "stage1_ctrl.json"
+        stat_path = Path(work) / "stat.txt"
+        script = Path(work) / "gates.ys"
+        script.write_text(yosys_script(json_path, stat_path,
+                                       arguments.verilog, dont_use))
+        run = subprocess.run([os.environ.get("YOSYS", "yosys"), "-q", "-s",
+                              str(script)], capture_output=True, text=True)
+        if run.returncode != 0:
+            sys.stderr.write(run.stdout + run.stderr)
+            sys.exit("gates.py: yosys failed")
+        module = json.loads(json_path.read_text())["modules"]["stage1_ctrl"]
+        statistics = stat_path.read_text()
+
+    text, cell_count = netlist(module, pin_orders, outputs)
+    arguments.output.write_text(text)
+    print(statistics.strip())
+    print(f"gates.py: {cell_count} cells written to {arguments.output}")
+
+
+if __name__ == "__main__":
+    main()
