@@ -30,14 +30,15 @@ trim: rtl
 	@mkdir -p build/trim
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim signoff/stage1.toml trim --corner $$corner --samples 0 \
-	    --out build/trim/$$corner > build/trim/$$corner.txt 2>&1; \
-	  echo "$$corner: $$(grep -ho 'code=[0-9]*' build/trim/$$corner.txt | head -1)"; \
-	done
-	@for corner in tt ss_hot; do \
+	    --out build/trim/$$corner > build/trim/$$corner.txt 2>&1 & \
+	done; \
+	for corner in tt ss_hot; do \
 	  $(SIGNOFF) sim signoff/stage1.toml trim --corner $$corner --samples $(TRIM_SAMPLES) \
-	    --out build/trim/$$corner.mc > build/trim/$$corner.mc.txt 2>&1; \
-	  echo "$$corner, $(TRIM_SAMPLES) samples: $$(grep -ho 'code=[0-9]*' build/trim/$$corner.mc.txt | tr '\n' ' ')"; \
-	done
+	    --out build/trim/$$corner.samples > build/trim/$$corner.samples.txt 2>&1 & \
+	done; \
+	wait
+	@grep -h '^trim .*code=' build/trim/*.txt | sed 's/: code=\([0-9]*\),.*jump_error_pct=\([^,]*\),.*/  code \1  jump error \2 %/' \
+	  | tee build/trim/codes.txt
 
 # ===========================================================================
 # Tests

@@ -41,8 +41,9 @@ let half = supply_logic / 2
 meas tran phi2_seventh when v(x1.phi2)=$&half rise=7
 meas tran phi2_tenth when v(x1.phi2)=$&half rise=10
 let judged = phi2_seventh + 8 * clock
+let sampled = phi2_seventh - clock
 meas tran vres find residue at=$&judged
-meas tran vin find input at=$&judged
+meas tran vin find input at=$&sampled
 let code = (vin gt 0.15) - (vin lt -0.15)
 let expected = 2 * vin - 0.6 * code
 echo "residue $&vin $&expected $&vres"

@@ -4,8 +4,8 @@
 
 * Transmission gate, nmos gate G, pmos gate GB
 .subckt cmfb_tgate A B G GB VDDA VSSA
-XMN   A     G     B     VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ small, CM charge only
-XMP   A     GB    B     VDDA  sky130_fd_pr__pfet_01v8     w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ twice the nmos width
+XMN   A     G     B     VSSA  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ small, CM charge only; lvt for mid-rail levels at ss cold
+XMP   A     GB    B     VDDA  sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ twice the nmos width
 .ends cmfb_tgate
 
 * NMOS switch with a half-size dummy on side B, for nodes below 0.7 V where
