@@ -1,6 +1,6 @@
 power: supply power while converting at 10 MS/s, logic as kit cells
 * ---------------------------------------------------------------------------
-* power.sp  VDDA and VDDD power over three conversions after wake
+* power.sp  VDDA and VDDD power over three conversions after wake-up
 * ---------------------------------------------------------------------------
 .include ../spice/leaves.sp
 .include ../spice/mdac.sp
@@ -31,26 +31,27 @@ X1 vinp vinn vrefp vrefn vcm outp outn clk rst_n en
 + trim0 trim1 trim2 trim3 trim4 dout0 dout1 dvalid ready vdda 0 vddd 0 stage1_gates
 
 .save v(outp) v(outn) v(vinp) v(vinn) v(x1.phi2) v(vdda) v(vddd) i(vdda) i(vddd)
-.tran 0.5n 1.05u
+.tran 0.5n 0.75u
 
 .control
 run
 let residue = v(outp) - v(outn)
 let input = v(vinp) - v(vinn)
 let half = supply_logic / 2
+meas tran phi2_fourth when v(x1.phi2)=$&half rise=4
 meas tran phi2_seventh when v(x1.phi2)=$&half rise=7
-meas tran phi2_tenth when v(x1.phi2)=$&half rise=10
-let judged = phi2_seventh + 8 * clock
-let sampled = phi2_seventh - clock
+let judged = phi2_fourth + 8 * clock
+let sampled = phi2_fourth - clock
 meas tran vres find residue at=$&judged
 meas tran vin find input at=$&sampled
 let code = (vin gt 0.15) - (vin lt -0.15)
 let expected = 2 * vin - 0.6 * code
 echo "residue $&vin $&expected $&vres"
 
-* three whole conversions, from the seventh phi2 to the tenth
+* three whole conversions, from the fourth phi2 to the seventh, after the
+* bias has started
 let supply_power = -(v(vdda) * i(vdda) + v(vddd) * i(vddd))
-meas tran average_power avg supply_power from=$&phi2_seventh to=$&phi2_tenth
+meas tran average_power avg supply_power from=$&phi2_fourth to=$&phi2_seventh
 echo "power $&average_power"
 .endc
 .end

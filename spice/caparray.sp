@@ -246,6 +246,17 @@ XDCM1 VCM   VSSA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XDCM2 VCM   VSSA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * ===========================================================================
+* Junction leakage balance
+* ===========================================================================
+* The n+ diffusion of each summing-node switch leaks about 1 pA to VSSA at
+* 85 C, which moves a frozen amplify phase's operating point by hundreds of
+* mV. The hvt device, all terminals on the summing node and body at VDDA, is
+* a p+ diode whose leakage returns that current; its width balances the two
+* in the kit model. The trim node is left as it is: it carries no dc check.
+XLSP  SUMP SUMP SUMP VDDA sky130_fd_pr__pfet_01v8_hvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XLSN  SUMN SUMN SUMN VDDA sky130_fd_pr__pfet_01v8_hvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+
+* ===========================================================================
 * Estimated wire loads
 * ===========================================================================
 * The MIM model has no bottom-plate capacitance: about 3 % of a unit on

@@ -50,11 +50,27 @@ XSPR  VBP   VCTL  PRE   PREB  VSSA      cmfb_nswitch
 * ---------------------------------------------------------------------------
 * Power-down
 * ---------------------------------------------------------------------------
-XMDC  VCTL  PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ M9 off; hvt and long, since its leakage is all that moves VCTL in phi2
-XMDBP BOTP  PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMDBN BOTN  PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The pull-ups take VBP, which the bias holds at VDDA in power-down, so in
+* operation their gates sit a volt above source and drain. A pull-up to VDDA
+* had 1.2 V from gate to drain and its gate-induced drain leakage, about
+* 9 fA at -40 C, moved the output common mode by 60 mV through the hold.
+XMDC  VCTL  PDB   VBP   VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ M9 off; minimum, no dc current
+XMDBP BOTP  PDB   VBP   VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDBN BOTN  PDB   VBP   VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDTP TOPP  PD    VCM   VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMDTN TOPN  PD    VCM   VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ---------------------------------------------------------------------------
+* Junction leakage balance
+* ---------------------------------------------------------------------------
+* The n+ diffusions of the switches leak about 6 pA to VSSA at 85 C, which
+* moves the held nodes by volts in a frozen amplify phase. Each hvt device,
+* all terminals on its node and body at VDDA, is a p+ diode whose leakage
+* returns that current; the widths balance the two in the kit model, and
+* 0.005 um of width is worth about 7 mV of output common mode at 85 C.
+XLKC  VCTL  VCTL  VCTL  VDDA  sky130_fd_pr__pfet_01v8_hvt w=4.48 l=0.15 ad=1.2992 as=1.2992 pd=9.54 ps=9.54  $ balances XS4P, XS4N and XSPR on VCTL
+XLKP  BOTP  BOTP  BOTP  VDDA  sky130_fd_pr__pfet_01v8_hvt w=1.88 l=0.15 ad=0.5452 as=0.5452 pd=4.34 ps=4.34  $ balances XS2P and XS4P on BOTP
+XLKN  BOTN  BOTN  BOTN  VDDA  sky130_fd_pr__pfet_01v8_hvt w=1.88 l=0.15 ad=0.5452 as=0.5452 pd=4.34 ps=4.34
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

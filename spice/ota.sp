@@ -25,7 +25,7 @@ XM4PB ZP    XN    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=12  l=0.5 ad=3.48  a
 XM6P  OUTN  VBNC  YP    VSSA  sky130_fd_pr__nfet_01v8     w=16  l=1   ad=4.64  as=4.64  pd=32.58  ps=32.58   $ long for gm*ro
 XM7P  OUTN  VBPC  ZP    VDDA  sky130_fd_pr__pfet_01v8_lvt w=20  l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58   $ long for gm*ro of the weak lvt device
 XM8P  ZP    VBP   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=10  l=2   ad=2.9   as=2.9   pd=20.58  ps=20.58   $ 2 bias units, most of Z current goes through M9
-XM9P  ZP    VCTL  VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=26  l=1   ad=7.54  as=7.54  pd=52.58  ps=52.58   $ short, keeps VCTL light for a fast CM loop
+XM9P  ZP    VCTL  VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=23  l=1   ad=6.67  as=6.67  pd=46.58  ps=46.58   $ short, keeps VCTL light for a fast CM loop; width puts VCTL on VBP
 XCCP  INN   XP    sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2                                                    $ gm1 Cx / (gm3 - gm1), about 355 fF
 
 * ---------------------------------------------------------------------------
@@ -41,7 +41,7 @@ XM4NB ZN    XP    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=12  l=0.5 ad=3.48  a
 XM6N  OUTP  VBNC  YN    VSSA  sky130_fd_pr__nfet_01v8     w=16  l=1   ad=4.64  as=4.64  pd=32.58  ps=32.58
 XM7N  OUTP  VBPC  ZN    VDDA  sky130_fd_pr__pfet_01v8_lvt w=20  l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58
 XM8N  ZN    VBP   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=10  l=2   ad=2.9   as=2.9   pd=20.58  ps=20.58
-XM9N  ZN    VCTL  VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=26  l=1   ad=7.54  as=7.54  pd=52.58  ps=52.58
+XM9N  ZN    VCTL  VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=23  l=1   ad=6.67  as=6.67  pd=46.58  ps=46.58
 XCCN  INP   XN    sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
 
 * ---------------------------------------------------------------------------
