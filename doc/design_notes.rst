@@ -28,14 +28,32 @@ All of them come from schematic runs at the corners named.
 2. CMFB
 -------
 
-2.1 Loop deck operating point
+2.1 Loop deck operating point, leakage at tt
    In the loop deck, frozen in phi2, VCTL is held only by the 1 Tohm shunts
    of the CMFB capacitors. The power-down pull-ups on VCTL and on the switched
-   capacitors (pfet_01v8, l = 0.15 um) leaked about 1 pA, which moved VCTL to
-   the rail and the outputs to 0.07 V, and the deck's operating-point check
-   failed. The pull-ups are now pfet_01v8_hvt, w = 0.42 um, l = 1 um.
-   Summing nodes then sit within 2.1 mV of VCMI and the output common mode
-   within 2.0 mV of VCM at tt.
+   capacitors (pfet_01v8, l = 0.15 um, to VDDA) leaked about 1 pA, which moved
+   VCTL to the rail and the outputs to 0.07 V, and the deck's operating-point
+   check failed. Long hvt pull-ups fixed tt only.
+
+2.2 Loop deck operating point, cold corners
+   With hvt pull-ups to VDDA the check still failed at ss and ff, -40 C, by
+   44 and 69 mV of output common mode. Their 1.2 V from gate to drain gave
+   about 9 fA each of gate-induced drain leakage, which the shunts turn into
+   tens of mV. The pull-ups are now pfet_01v8_lvt sourced from VBP, which the
+   bias holds at VDDA in power-down, so in operation their gates sit a volt
+   above source and drain and carry no current. The rest of the error was
+   VCTL - VBP, the offset the switched-capacitor CMFB leaves when M9 needs a
+   gate voltage other than VBP; M9 at w = 23 um puts it near VBP at every
+   corner (6.3 mV of output common mode at ss, -40 C).
+
+2.3 Loop deck operating point, 85 C
+   At ss, 85 C the n+ junctions of the switches leak about 6 pA from the
+   CMFB's held node and 1 pA from each summing node, against the 4 fA and
+   20 fA that the 1 Tohm shunts tolerate. p+ diodes (hvt devices with every
+   terminal on the node and the body at VDDA) now return that current, with
+   widths that balance the two in the kit model. The balance has no margin
+   for real junction mismatch. In operation the nodes are refreshed every
+   conversion, so a residual leak of a few pA moves them by microvolts only.
 
 3. Bias
 -------
@@ -124,10 +142,21 @@ All of them come from schematic runs at the corners named.
    second run lost the Icarus model (mismatched input counts 10/0). Both
    wakes now share one transient.
 
-7. Benches
+7. Switches
+-----------
+
+7.1 Dead zone at ss, -40 C
+   The first full run missed convert at ss, 1.71 V, -40 C by 40 LSB and the
+   trim by 14.5 %. The regular transmission gates that pass mid-rail levels
+   (input, VCM, output reset, flip and the CMFB's gates) had both devices near
+   threshold around VCM, so the input was not sampled within phi1. These
+   switches are now nfet_01v8_lvt and pfet_01v8_lvt (l = 0.35 um), and convert
+   gives 0.39 LSB at that corner.
+
+8. Benches
 ----------
 
-7.1 Stopped clock in the wrong slot
+8.1 Stopped clock in the wrong slot
    The settle deck first stopped CLK one clock late, in the gap after phi2,
    where the open-loop OTA rails. The awake start is inside slot 0, so a
    conversion starts half a clock before its nominal time; the stop now falls

@@ -36,7 +36,43 @@ section III.B.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/stage1.toml` on
+2026-12-25, on the circuits of commit b2c8667, at the corners tt (1.8 V,
+27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, -40 C, res
+and cap high) and ff_cold (1.89 V, -40 C, res and cap low). Every figure is
+from the schematic netlists (hand-written SPICE, kit devices, estimated wire
+loads); nothing is drawn or extracted yet, and the real-number model does not
+exist yet. The verdict of that run was SIGNOFF FAIL for the open rows alone,
+which signoff/pending now lists, so the same run gives SIGNOFF OPEN.
+
+| Row | Limit | Worst | Where | Range over corners |
+|---|---|---|---|---|
+| convert_typical (input rebuilt from D and residue, error from best-fit line) | at most 1 LSB | 0.46 LSB | tt | |
+| convert | at most 1 LSB | 0.51 LSB | ff_cold | 0.39 to 0.51 |
+| settling, 40 ns into phi2 after a 0.6 V step, 10 MS/s | at most 0.5 mV | 0.114 mV | ss_cold | 0.041 to 0.114 |
+| phase_margin, differential loop in phi2 | at least 60 deg | 95.2 deg | ff_cold | 95.2 to 105.0 |
+| cm_phase_margin, CM loop through the CMFB | at least 45 deg | 121.7 deg | ff_cold | 121.7 to 125.9 |
+| jump_trimmed, residue jump after trim | at most 0.2 % | 0.061 % | ss_hot | 0.013 to 0.061 |
+| jump_trimmed_mismatch, 5 samples at tt and ss_hot | at most 0.2 % | 0.059 % | ss_hot sample 3 | 0.0002 to 0.059 |
+| wake, sixth phi2 after EN against steady state | at most 1 mV | 0.011 mV | ss_hot | 0.0002 to 0.011 |
+| power at 10 MS/s, logic as kit cells | at most 3.6 mW | 0.78 mW | tt | |
+| powerdown_current at 85 C, supplies and reference pins | at most 2 uA | 0.014 uA | ff_cold | 0.002 to 0.014 |
+| bias_startup | at most 200 ns | 134 ns | ss_hot | 101 to 134 |
+| jump_untrimmed at code 16 (reported) | none | 0.30 % | ff_cold | 0.23 to 0.30, jump short |
+| slope_gain after trim (reported) | none | 2.0017 | tt | 2.0003 to 2.0018 |
+| settling_20msps (stretch) | at most 0.5 mV | 2.43 mV, missed | ss_cold | 0.03 to 2.43 |
+| model_jump, sndr, logic and flow rows | | not built | | signoff/pending |
+
+The trim search of that run chose code 19 at tt and ff_cold and 18 at ss_hot
+and ss_cold. Over the mismatch samples it chose 19, 19, 19, 18, 18 at tt and
+19, 19, 18, 18, 18 at ss_hot. The latch rises 0.11 to 0.20 ns after the
+summing-node switches have opened (convert deck's own measure, every corner).
+
+The loop deck holds the summing nodes within 4.2 mV of VCMI and the output
+common mode within 15.5 mV of VCM at every corner before it measures the
+margins. The OTA open-loop bench (benches/ota_open.sp, tt, schematic) gives
+71.7 dB of DC gain, 166 MHz of unity-gain frequency into 1.05 pF, and a total
+Gm of 1.22 mS that is 0.91 of gm2 + (M + N) gm1.
 
 ## 3. Set-up
 
@@ -101,14 +137,40 @@ The blocks are one SPICE subcircuit each, and the parents only connect them.
 The trim section adds code x 0.50 fF to Cs through a 25 fF bridge capacitor,
 and a fixed 16 units to Cf, so the residue jump scales as
 (Cs + code LSB) / (Cf + 16 LSB): code 16 gives the design ratio, code 0
--1.6 % and code 31 +1.5 %. Every benches' transient except wake and power
-starts in slot 0 of an awake conversion with the CMFB preset on
-(stage1_awake), so the stage converts from its first conversion.
+-1.6 % and code 31 +1.5 %. Every bench transient except wake, power and power-down starts in slot 0
+of an awake conversion with the CMFB preset on (stage1_awake), so the stage
+converts from its first conversion.
 
 Design failures met on the way are in doc/design_notes.rst, and the review of
 the plan, with the run that covers each finding, in doc/design_review.rst.
 
-RUNTIME_SECTION
+## 6. Run time
+
+Each bench run is one ngspice process on one core. The times below are wall
+times of the runs of the sign-off run named in section 2, which ran eight at
+a time on an 8-core machine.
+
+| Bench | Runs | Time of one run | Budget of the plan |
+|---|---|---|---|
+| convert (23 conversions) | 4 | 106 to 129 s | 4 min |
+| settle (10 and 20 MS/s) | 8 | 20 to 29 s | 1 min |
+| loop | 4 | 1 to 2 s | 0.5 min |
+| trim (search and check) | 14 | 168 to 264 s | 6 min |
+| wake (both cases in one transient) | 4 | 94 to 104 s | 1.5 min |
+| power (logic as kit cells) | 1 | 366 s | 3 min |
+| pdcurrent | 4 | 33 to 39 s | 1 min |
+| startup | 4 | 2 to 3 s | 0.3 min |
+
+One conversion of the whole stage takes 4.6 s at tt (convert, 106 s for 23
+conversions, model loading included), against 10 s in the plan. The
+sign-off run took 78 CPU minutes and 13 minutes of wall time on 8 cores,
+against about 160 CPU minutes in the plan. The power bench is over its
+budget: the controller as 77 kit cells needs short time steps through every
+clock edge of its seven conversions. It can be brought back by starting the
+gate-level controller awake through initial conditions on its flops, as
+stage1_awake does for the RTL, so that only three conversions are simulated.
+CI runs make, the unit and RTL tests and the sign-off run; its wall time is
+given in section 8.
 
 ## 7. Repository
 
@@ -121,3 +183,9 @@ RUNTIME_SECTION
 | tests/ | unit tests, RTL test, planted faults |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design notes and design review |
+
+## 8. Continuous integration
+
+.ci/run installs pytest, checks that ngspice, Icarus Verilog, Yosys and
+signoff are on the machine, runs `make` and `make test`, and prints
+signoff/pending. CI_WALL_TIME
