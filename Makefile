@@ -37,8 +37,12 @@ trim: rtl
 	    --out build/trim/$$corner.samples > build/trim/$$corner.samples.txt 2>&1 & \
 	done; \
 	wait
-	@grep -h '^trim .*code=' build/trim/*.txt | sed 's/: code=\([0-9]*\),.*jump_error_pct=\([^,]*\),.*/  code \1  jump error \2 %/' \
-	  | tee build/trim/codes.txt
+	@for log in build/trim/*/spec/trim/*/command.log; do \
+	  run=$$(basename $$(dirname $$log)); \
+	  code=$$(sed -n 's/^code = //p' $$log); \
+	  error=$$(sed -n 's/^jump_error_pct = //p' $$log); \
+	  printf '%-18s code %-3s jump error %s %%\n' $$run "$$code" "$$error"; \
+	done | sort -u | tee build/trim/codes.txt
 
 # ===========================================================================
 # Tests

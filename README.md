@@ -42,8 +42,9 @@ The figures below come from one run of `signoff run signoff/stage1.toml` on
 and cap high) and ff_cold (1.89 V, -40 C, res and cap low). Every figure is
 from the schematic netlists (hand-written SPICE, kit devices, estimated wire
 loads); nothing is drawn or extracted yet, and the real-number model does not
-exist yet. The verdict of that run was SIGNOFF FAIL for the open rows alone,
-which signoff/pending now lists, so the same run gives SIGNOFF OPEN.
+exist yet. That run ended SIGNOFF FAIL only because two open rows were listed under
+the wrong keys in signoff/pending. The check of section 8, on the same
+circuits with the list corrected, ended SIGNOFF OPEN with the same figures.
 
 | Row | Limit | Worst | Where | Range over corners |
 |---|---|---|---|---|
@@ -65,7 +66,8 @@ which signoff/pending now lists, so the same run gives SIGNOFF OPEN.
 
 The trim search of that run chose code 19 at tt and ff_cold and 18 at ss_hot
 and ss_cold. Over the mismatch samples it chose 19, 19, 19, 18, 18 at tt and
-19, 19, 18, 18, 18 at ss_hot. The latch rises 0.11 to 0.20 ns after the
+19, 19, 18, 18, 18 at ss_hot. `make trim`, run afterwards on the same
+circuits, recorded the same codes and jump errors. The latch rises 0.11 to 0.20 ns after the
 summing-node switches have opened (convert deck's own measure, every corner).
 
 The loop deck holds the summing nodes within 4.2 mV of VCMI and the output
@@ -85,7 +87,8 @@ make test     # unit tests, RTL test, then signoff run on each configuration in 
 
 `make convert` runs the main job at the typical corner and prints the
 decision and residue of each input, and `make trim` runs the production trim
-at 27 C and 1.8 V for every process corner and mismatch sample.
+at 27 C and 1.8 V for every process corner and mismatch sample and records
+the codes in build/trim/codes.txt.
 
 The sign-off tool `signoff` is required. It is installed on the project's
 machines and is not part of this repository. It runs the benches at the
@@ -161,8 +164,10 @@ a time on an 8-core machine.
 | pdcurrent | 4 | 33 to 39 s | 1 min |
 | startup | 4 | 2 to 3 s | 0.3 min |
 
-One conversion of the whole stage takes 4.6 s at tt (convert, 106 s for 23
-conversions, model loading included), against 10 s in the plan. The
+One conversion of the whole stage takes 4.6 s at tt in that run (convert,
+106 s for 23 conversions, model loading included), and 3.6 s when
+`make convert` runs alone on the machine (82 s), against 10 s in the plan.
+`make trim` took 10 minutes of wall time and 80 CPU minutes. The
 sign-off run took 78 CPU minutes and 13 minutes of wall time on 8 cores,
 against about 160 CPU minutes in the plan. The power bench is over its
 budget: the controller as 77 kit cells needs short time steps through every
@@ -188,4 +193,9 @@ given in section 8.
 
 .ci/run installs pytest, checks that ngspice, Icarus Verilog, Yosys and
 signoff are on the machine, runs `make` and `make test`, and prints
-signoff/pending. CI_WALL_TIME
+signoff/pending. Run as CI runs it, in a fresh clone with an empty HOME and
+CI=true on the 8-core machine of section 6, it passed in 658 s (11 minutes):
+33 unit tests passed, the RTL test gave 6784 passed and 0 failed, and the
+sign-off run ended SIGNOFF OPEN, with the planted fault caught. On a 2-core
+machine the same run should take about four times as long, about 45 minutes,
+within the 120-minute limit; that was not measured.
