@@ -6,7 +6,11 @@ Design notes
 ============
 
 Each entry is a failure met while designing a block, its cause and the fix.
-All of them come from schematic runs at the corners named.
+Every figure comes from the schematic netlists, at the corners named: from
+each block's own decks while it was designed (benches/ota_open.sp,
+benches/startup.sp, benches/comparator.sp, benches/drivers.sp and scratch
+decks that are not kept), and from `signoff run signoff/stage1.toml` and
+`signoff sim` of its benches for the stage.
 
 1. OTA
 ------

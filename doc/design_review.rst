@@ -8,7 +8,8 @@ Design review
 The plan was reviewed before design work by working concrete cases through
 it. The table below lists each fault found, its severity, the fix taken into
 the plan, and the test or run that covers it. Figures are from schematic runs
-at tt unless a corner is named; section 5 of the README names the runs.
+at tt: ota_open and the operating point from `signoff sim` of the block
+benches, the rest from the sign-off run that section 2 of the README names.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +34,7 @@ at tt unless a corner is named; section 5 of the README names the runs.
        gm1 = 2 gm3 the phase margin at ss_hot comes out at 46 to 55 degrees.
      - serious
      - Cc = gm1 Cx / (gm3 - gm1) with gm3 above gm1 (M3 at gm/Id 16.9, M1 at
-       11.1). Y, Z and doublet above 6 times crossover.
+       11.1, operating point at tt). Y, Z and doublet above 6 times crossover.
      - loop.pm_deg and settle.error_mv at every corner. The 6 times placement
        is not met yet and stands in signoff/pending.
    * - R3
