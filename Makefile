@@ -25,14 +25,17 @@ convert: rtl
 # Production trim, 27 C and 1.8 V, every process corner and sample
 # ===========================================================================
 TRIM_SAMPLES ?= 5
+SAMPLED      := tt ss_hot
+
+# a corner with samples also runs its nominal search, so it is not run twice
 
 trim: rtl
 	@mkdir -p build/trim
-	@for corner in $(CORNERS); do \
+	@for corner in $(filter-out $(SAMPLED),$(CORNERS)); do \
 	  $(SIGNOFF) sim signoff/stage1.toml trim --corner $$corner --samples 0 \
 	    --out build/trim/$$corner > build/trim/$$corner.txt 2>&1 & \
 	done; \
-	for corner in tt ss_hot; do \
+	for corner in $(SAMPLED); do \
 	  $(SIGNOFF) sim signoff/stage1.toml trim --corner $$corner --samples $(TRIM_SAMPLES) \
 	    --out build/trim/$$corner.samples > build/trim/$$corner.samples.txt 2>&1 & \
 	done; \

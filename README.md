@@ -125,7 +125,7 @@ The blocks are one SPICE subcircuit each, and the parents only connect them.
 
 | Block | File | Content |
 |---|---|---|
-| ota | spice/ota.sp | three-path folded cascode, PMOS lvt input pairs, M = N = 2, Cc 356 fF, 240 uA |
+| ota | spice/ota.sp | three-path folded cascode, PMOS lvt input pairs, M = N = 2, Cc 356 fF, 240 uA at tt (ota_open bench, schematic) |
 | cmfb | spice/cmfb.sp | switched-capacitor CMFB on M9, preset switch, plates held in power-down |
 | bias | spice/bias.sp | constant-gm core on res_high_po with start-up, cascode legs, VCMI divider |
 | comparator | spice/comparator.sp | StrongARM with input and threshold pairs, NOR SR latch |
@@ -167,7 +167,8 @@ a time on an 8-core machine.
 One conversion of the whole stage takes 4.6 s at tt in that run (convert,
 106 s for 23 conversions, model loading included), and 3.6 s when
 `make convert` runs alone on the machine (82 s), against 10 s in the plan.
-`make trim` took 10 minutes of wall time and 80 CPU minutes. The
+`make trim` took 10 minutes of wall time and 80 CPU minutes, before its
+nominal tt and ss_hot searches, which the sample runs repeat, were dropped. The
 sign-off run took 78 CPU minutes and 13 minutes of wall time on 8 cores,
 against about 160 CPU minutes in the plan. The power bench is over its
 budget: the controller as 77 kit cells needs short time steps through every
