@@ -195,8 +195,8 @@ given in section 8.
 .ci/run installs pytest, checks that ngspice, Icarus Verilog, Yosys and
 signoff are on the machine, runs `make` and `make test`, and prints
 signoff/pending. Run as CI runs it, in a fresh clone with an empty HOME and
-CI=true on the 8-core machine of section 6, it passed in 658 s and, on the
-last commit, in 787 s (11 and 13 minutes):
+CI=true on the 8-core machine of section 6, it passed in three runs on the
+last commits, in 658 s, 787 s and 874 s (11 to 15 minutes):
 33 unit tests passed, the RTL test gave 6784 passed and 0 failed, and the
 sign-off run ended SIGNOFF OPEN, with the planted fault caught. On a 2-core
 machine the same run should take about four times as long, about 45 minutes,
