@@ -62,7 +62,7 @@ VTR4B tr4b 0 0
 
 Xbias vbp vbpc vbnc vcmi pd pdb vdda 0 bias
 Xarray vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn
-+ p1 p1b p1e p1eb p2 p2b sp spb sn snb sz szb
++ p1 p1b p1e p1eb p2 p2b p1 p1b sp spb sn snb sz szb
 + tr0 tr1 tr2 tr3 tr4 tr0b tr1b tr2b tr3b tr4b vdda 0 caparray
 
 * loops broken at the OTA inputs and at its VCTL, closed at DC; each is

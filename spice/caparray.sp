@@ -8,7 +8,7 @@
 * gives the design ratio, code 0 -1.6 % and code 31 +1.5 %.
 
 .subckt caparray VINP VINN VREFP VREFN VCM VCMI SUMP SUMN OUTP OUTN
-+ P1 P1B P1E P1EB P2 P2B SP SPB SN SNB SZ SZB
++ P1 P1B P1E P1EB P2 P2B RS RSB SP SPB SN SNB SZ SZB
 + TR0 TR1 TR2 TR3 TR4 TR0B TR1B TR2B TR3B TR4B VDDA VSSA
 
 * ===========================================================================
@@ -45,8 +45,8 @@ XPFP  OUTP P2B BFP  VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64
 * Side P: summing node, output reset
 * top-plate switch opens first, at the end of phi1e, so its charge is signal-free
 XNSP  SUMP P1E VCMI VSSA sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XNOP  OUTP P1  VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPOP  OUTP P1B VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNOP  OUTP RS  VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPOP  OUTP RSB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ===========================================================================
 * Side P: trim section
@@ -156,8 +156,8 @@ XPFN  OUTN P2B BFN  VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64
 
 * Side N: summing node, output reset
 XNSN  SUMN P1E VCMI VSSA sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XNON  OUTN P1  VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPON  OUTN P1B VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNON  OUTN RS  VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPON  OUTN RSB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ===========================================================================
 * Side N: trim section
@@ -244,17 +244,6 @@ XDRN1 VREFN VSSA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XDRN2 VREFN VSSA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XDCM1 VCM   VSSA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XDCM2 VCM   VSSA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-
-* ===========================================================================
-* Junction leakage balance
-* ===========================================================================
-* The n+ diffusion of each summing-node switch leaks about 1 pA to VSSA at
-* 85 C, which moves a frozen amplify phase's operating point by hundreds of
-* mV. The hvt device, all terminals on the summing node and body at VDDA, is
-* a p+ diode whose leakage returns that current; its width balances the two
-* in the kit model. The trim node is left as it is: it carries no dc check.
-XLSP  SUMP SUMP SUMP VDDA sky130_fd_pr__pfet_01v8_hvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XLSN  SUMN SUMN SUMN VDDA sky130_fd_pr__pfet_01v8_hvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * ===========================================================================
 * Estimated wire loads

@@ -61,18 +61,6 @@ XMDTP TOPP  PD    VCM   VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.243
 XMDTN TOPN  PD    VCM   VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---------------------------------------------------------------------------
-* Junction leakage balance
-* ---------------------------------------------------------------------------
-* The n+ diffusions of the switches leak about 6 pA to VSSA at 85 C, which
-* moves the held nodes by volts in a frozen amplify phase. Each hvt device,
-* all terminals on its node and body at VDDA, is a p+ diode whose leakage
-* returns that current; the widths balance the two in the kit model, and
-* 0.005 um of width is worth about 7 mV of output common mode at 85 C.
-XLKC  VCTL  VCTL  VCTL  VDDA  sky130_fd_pr__pfet_01v8_hvt w=4.48 l=0.15 ad=1.2992 as=1.2992 pd=9.54 ps=9.54  $ balances XS4P, XS4N and XSPR on VCTL
-XLKP  BOTP  BOTP  BOTP  VDDA  sky130_fd_pr__pfet_01v8_hvt w=1.88 l=0.15 ad=0.5452 as=0.5452 pd=4.34 ps=4.34  $ balances XS2P and XS4P on BOTP
-XLKN  BOTN  BOTN  BOTN  VDDA  sky130_fd_pr__pfet_01v8_hvt w=1.88 l=0.15 ad=0.5452 as=0.5452 pd=4.34 ps=4.34
-
-* ---------------------------------------------------------------------------
 * Estimated wire loads
 * ---------------------------------------------------------------------------
 CWCT  VCTL  VSSA  10f

@@ -5,11 +5,11 @@
 * closes the loop from OUTP.
 
 .subckt mdac VINP VINN VREFP VREFN VCM VCMI OUTP OUTN VBP VBPC VBNC
-+ P1 P1B P1E P1EB P2 P2B SP SPB SN SNB SZ SZB PR PRB PDA PDAB
++ P1 P1B P1E P1EB P2 P2B RS RSB SP SPB SN SNB SZ SZB PR PRB PDA PDAB
 + TR0 TR1 TR2 TR3 TR4 TR0B TR1B TR2B TR3B TR4B VDDA VSSA
 
 Xarray VINP VINN VREFP VREFN VCM VCMI SUMP SUMN OUTP OUTN
-+ P1 P1B P1E P1EB P2 P2B SP SPB SN SNB SZ SZB
++ P1 P1B P1E P1EB P2 P2B RS RSB SP SPB SN SNB SZ SZB
 + TR0 TR1 TR2 TR3 TR4 TR0B TR1B TR2B TR3B TR4B VDDA VSSA caparray
 
 Xota   SUMN SUMP OUTP OUTN VCTL VBP VBPC VBNC VDDA VSSA ota
