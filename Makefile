@@ -8,9 +8,10 @@ CORNERS := tt ss_hot ss_cold ff_cold
 
 .PHONY: all convert trim test unit-test signoff clean
 
-all: rtl
+all: rtl layout
 
 include mk/rtl.mk
+include mk/layout.mk
 
 # ===========================================================================
 # Main job at typical

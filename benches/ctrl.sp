@@ -34,12 +34,12 @@ VCMPL  cmpl 0 PWL(0 0 50n 0 50.1n {vdd} 250n {vdd} 250.1n 0)
 * Controller
 * ---------------------------------------------------------------------------
 Xctrl clk rst_n en trim0 trim1 trim2 trim3 trim4 cmph cmpl
-+ phi1 phi1e phi2 latch selp seln selz pre pd tq0 tq1 tq2 tq3 tq4 dout0 dout1
-+ dvalid ready vddd vssd stage1_ctrl_cosim
++ phi1 phi1e phi2 latch reset selp seln selz pre pd tq0 tq1 tq2 tq3 tq4 dout0
++ dout1 dvalid ready vddd vssd stage1_ctrl_cosim
 
 .control
-save v(en) v(phi1) v(phi1e) v(phi2) v(latch) v(selp) v(seln) v(selz) v(pre)
-+ v(pd) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(dout0) v(dout1) v(ready)
+save v(en) v(phi1) v(phi1e) v(phi2) v(latch) v(reset) v(selp) v(seln) v(selz)
++ v(pre) v(pd) v(tq0) v(tq1) v(tq2) v(tq3) v(tq4) v(dout0) v(dout1) v(ready)
 tran 0.1n 640n
 
 * times from the EN rise
@@ -49,6 +49,8 @@ meas tran phi1_fall   trig v(en) val=0.9 rise=1 targ v(phi1)  val=0.9 fall=1
 meas tran latch_rise  trig v(en) val=0.9 rise=1 targ v(latch) val=0.9 rise=1
 meas tran phi2_rise   trig v(en) val=0.9 rise=1 targ v(phi2)  val=0.9 rise=1
 meas tran phi2_fall   trig v(en) val=0.9 rise=1 targ v(phi2)  val=0.9 fall=1
+meas tran reset_fall  trig v(en) val=0.9 rise=1 targ v(reset) val=0.9 fall=1
+meas tran reset_rise  trig v(en) val=0.9 rise=1 targ v(reset) val=0.9 rise=1
 meas tran preset_fall trig v(en) val=0.9 rise=1 targ v(pre)   val=0.9 fall=5
 meas tran ready_rise  trig v(en) val=0.9 rise=1 targ v(ready) val=0.9 rise=1
 let pd_fall_ns     = pd_fall * 1e9
@@ -57,10 +59,12 @@ let phi1_fall_ns   = phi1_fall * 1e9
 let latch_rise_ns  = latch_rise * 1e9
 let phi2_rise_ns   = phi2_rise * 1e9
 let phi2_fall_ns   = phi2_fall * 1e9
+let reset_fall_ns  = reset_fall * 1e9
+let reset_rise_ns  = reset_rise * 1e9
 let preset_fall_ns = preset_fall * 1e9
 let ready_ns       = ready_rise * 1e9
 print pd_fall_ns phi1e_fall_ns phi1_fall_ns latch_rise_ns phi2_rise_ns
-print phi2_fall_ns preset_fall_ns ready_ns
+print phi2_fall_ns reset_fall_ns reset_rise_ns preset_fall_ns ready_ns
 
 * decision codes 90 ns into conversions 1 to 4, and the trim code
 meas tran dout0_1 find v(dout0) at=117n

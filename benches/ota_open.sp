@@ -14,7 +14,7 @@ VDDA  vdda   0     {vdd}
 VDDO  vddo   0     {vdd}
 VPD   pd     0     0
 VPDB  pdb    0     {vdd}
-XBIAS vbp vbpc vbnc vcmi pd pdb vdda 0 bias
+XBIAS vbp vbc vbpc vbnc vcmi pd pdb vdda 0 bias
 
 * ---------------------------------------------------------------------------
 * Open-loop OTA
@@ -29,7 +29,7 @@ CSERVO  servo  0   1
 VAC     acin   0   dc 0 ac 1
 BINP    inp    0   v=v(vcmi)+v(servo)/2+v(acin)/2
 BINN    inn    0   v=v(vcmi)-v(servo)/2-v(acin)/2
-BCM     vctl   0   v=v(vbp)+20*((v(outp)+v(outn))/2-0.85)
+BCM     vctl   0   v=v(vbc)+20*((v(outp)+v(outn))/2-0.85)
 XOPEN   inp inn outp outn vctl vbp vbpc vbnc vddo 0 ota
 CLOADP  outp   0   1.05p
 CLOADN  outn   0   1.05p

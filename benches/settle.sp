@@ -40,28 +40,52 @@ VLOAD vload 0 pwl(0 -0.6 {stop1 + 100n} -0.6 {stop1 + 100.5n} 0.6)
 X1 vinp vinn vrefp vrefn vcm outp outn clk rst_n en
 + trim0 trim1 trim2 trim3 trim4 dout0 dout1 dvalid ready vdda 0 vddd 0 stage1_awake
 
-.save v(outp) v(outn) v(x1.phi2)
+.save v(outp) v(outn) v(vcm) v(x1.phi2)
 .tran 0.2n {stop2 + thold + 5n}
 
 .control
 run
 let residue = v(outp) - v(outn)
+* the output CM error is taken 20 ns and 40 ns into phi2 at every rate
+let cm_error = (v(outp) + v(outn)) / 2 - v(vcm)
 let half = supply_logic / 2
 meas tran phi2_first when v(x1.phi2)=$&half rise=1
 meas tran phi2_second when v(x1.phi2)=$&half rise=2
+
+* step to +0.6 V
+let before = phi2_first - 0.5n
+let into_20 = phi2_first + 20n
+let into_40 = phi2_first + 40n
 let judged = phi2_first + 8 * clock
 let final_from = first_stop + hold - 60n
 let final_to = first_stop + hold - 10n
+meas tran reset_plus find residue at=$&before
+meas tran cm20_plus find cm_error at=$&into_20
+meas tran cm40_plus find cm_error at=$&into_40
 meas tran judged_plus find residue at=$&judged
 meas tran final_plus avg residue from=$&final_from to=$&final_to
 let error_plus_mv = 1e3 * (judged_plus - final_plus)
-echo "settle 1 $&error_plus_mv"
+let reset_plus_mv = 1e3 * reset_plus
+let cm20_plus_mv = 1e3 * cm20_plus
+let cm40_plus_mv = 1e3 * cm40_plus
+echo "settle 1 $&error_plus_mv $&reset_plus_mv $&cm20_plus_mv $&cm40_plus_mv"
+
+* step to -0.6 V
+let before = phi2_second - 0.5n
+let into_20 = phi2_second + 20n
+let into_40 = phi2_second + 40n
 let judged = phi2_second + 8 * clock
 let final_from = second_stop + hold - 60n
 let final_to = second_stop + hold - 10n
+meas tran reset_minus find residue at=$&before
+meas tran cm20_minus find cm_error at=$&into_20
+meas tran cm40_minus find cm_error at=$&into_40
 meas tran judged_minus find residue at=$&judged
 meas tran final_minus avg residue from=$&final_from to=$&final_to
 let error_minus_mv = 1e3 * (judged_minus - final_minus)
-echo "settle -1 $&error_minus_mv"
+let reset_minus_mv = 1e3 * reset_minus
+let cm20_minus_mv = 1e3 * cm20_minus
+let cm40_minus_mv = 1e3 * cm40_minus
+echo "settle -1 $&error_minus_mv $&reset_minus_mv $&cm20_minus_mv $&cm40_minus_mv"
 .endc
 .end

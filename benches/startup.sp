@@ -12,24 +12,26 @@ bias start-up after a supply ramp and after power-down
 VDDRAMP vddramp 0     pwl(0 0 100n {vdd})
 VPDA    pda     0     pwl(0 0 1u 0)
 VPDBA   pdba    0     pwl(0 {vdd} 1u {vdd})
-XBIASA  vbpa vbpca vbnca vcmia pda pdba vddramp 0 bias
+XBIASA  vbpa vbca vbpca vbnca vcmia pda pdba vddramp 0 bias
 CGATEA  vbpa    0     1.2p
 CCASPA  vbpca   0     0.2p
 CCASNA  vbnca   0     0.2p
+CREFA   vbca    0     0.15p
 CSUMA   vcmia   0     2.3p
 
 * ---------------------------------------------------------------------------
 * Case b: PD falls at 300 ns with the supply up
 * ---------------------------------------------------------------------------
-* The gate loads stand for the OTA tail, M8 and cascodes, and the summing
-* nodes that phi1e holds on VCMI during wake.
+* The gate loads stand for the OTA tail, M8 and cascodes, the CMFB's switched
+* capacitors on VBC, and the summing nodes that phi1e holds on VCMI during wake.
 VDDUP   vddup   0     {vdd}
 VPDB_   pdb     0     pwl(0 0 300n 0 300.5n {vdd})
 VPD_    pd      0     pwl(0 {vdd} 300n {vdd} 300.5n 0)
-XBIASB  vbpb vbpcb vbncb vcmib pd pdb vddup 0 bias
+XBIASB  vbpb vbcb vbpcb vbncb vcmib pd pdb vddup 0 bias
 CGATEB  vbpb    0     1.2p
 CCASPB  vbpcb   0     0.2p
 CCASNB  vbncb   0     0.2p
+CREFB   vbcb    0     0.15p
 CSUMB   vcmib   0     2.3p
 
 .tran 0.1n 900n

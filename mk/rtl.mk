@@ -18,7 +18,8 @@ build/rtl/stage1_ctrl_awake.vvp: rtl/stage1_ctrl_cosim.sv rtl/stage1_ctrl.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s stage1_ctrl_cosim -P stage1_ctrl_cosim.AWAKE=1 -o $@ $^
 
-spice/stage1_ctrl_gates.sp: rtl/stage1_ctrl.sv tools/gates.py
+# the awake start of the gates follows the wrapper's
+spice/stage1_ctrl_gates.sp: rtl/stage1_ctrl.sv rtl/stage1_ctrl_cosim.sv tools/gates.py
 	$(PYTHON) tools/gates.py --output $@
 
 build/rtl/tb_stage1_ctrl.vvp: tests/rtl/tb_stage1_ctrl.sv rtl/stage1_ctrl.sv

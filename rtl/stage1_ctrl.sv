@@ -14,6 +14,7 @@ module stage1_ctrl (
   output logic       phi1e,
   output logic       phi2,
   output logic       latch,
+  output logic       reset,
   output logic       sel_p,
   output logic       sel_n,
   output logic       sel_z,
@@ -112,12 +113,15 @@ module stage1_ctrl (
   assign phase1_next = !half_next && step != LATCH_STEP;
   assign phase2_next = half_next && step != LATCH_STEP;
 
+  // reset holds the outputs at VCM through the whole phi1 half and falls on
+  // the edge that raises phi2, so the open loop never sees the gap.
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) begin
       phi1   <= 1'b1;
       phi1e  <= 1'b1;
       phi2   <= 1'b0;
       latch  <= 1'b0;
+      reset  <= 1'b1;
       dvalid <= 1'b0;
       preset <= 1'b0;
     end else begin
@@ -125,6 +129,7 @@ module stage1_ctrl (
       phi1e  <= phase1_next && step != PHI1E_LAST_STEP;
       phi2   <= phase2_next;
       latch  <= !half && step == PHI1E_LAST_STEP;
+      reset  <= !half_next;
       dvalid <= phase2_next;
       preset <= en_meta && phase1_next && wake < PRESETS;
     end

@@ -14,13 +14,13 @@ module stage1_ctrl_cosim #(
   parameter bit AWAKE = 1'b0
 ) (
   input  logic [0:9]  pins_in,
-  output logic [0:17] pins_out
+  output logic [0:18] pins_out
 );
 
   logic       clk, rst_n, en, cmp_hi, cmp_lo;
   logic       starting = AWAKE;
   logic [4:0] trim;
-  logic       phi1, phi1e, phi2, latch, sel_p, sel_n, sel_z, preset, pd;
+  logic       phi1, phi1e, phi2, latch, reset, sel_p, sel_n, sel_z, preset, pd;
   logic [4:0] trim_q;
   logic [1:0] dout;
   logic       dvalid, ready;
@@ -38,11 +38,11 @@ module stage1_ctrl_cosim #(
   // d_cosim starts every output at 0, and the operating point sees that.
   // Bits that start at 1 are sent inverted and inverted back by the netlist
   // (~ on the pin), so the operating point is the starting state.
-  localparam logic [0:17] RESET_ONES = 18'b110000001000011000;
-  localparam logic [0:17] AWAKE_ONES = 18'b110000010000011000;
+  localparam logic [0:18] RESET_ONES = 19'b1100100001000011000;
+  localparam logic [0:18] AWAKE_ONES = 19'b1100100010000011000;
 
-  assign pins_out = {phi1, phi1e, phi2, latch, sel_p, sel_n, sel_z, preset, pd,
-                     trim_q[0], trim_q[1], trim_q[2], trim_q[3], trim_q[4],
+  assign pins_out = {phi1, phi1e, phi2, latch, reset, sel_p, sel_n, sel_z, preset,
+                     pd, trim_q[0], trim_q[1], trim_q[2], trim_q[3], trim_q[4],
                      dout[0], dout[1], dvalid, ready}
                   ^ (AWAKE ? AWAKE_ONES : RESET_ONES);
 
@@ -57,6 +57,7 @@ module stage1_ctrl_cosim #(
     .phi1e  (phi1e),
     .phi2   (phi2),
     .latch  (latch),
+    .reset  (reset),
     .sel_p  (sel_p),
     .sel_n  (sel_n),
     .sel_z  (sel_z),
@@ -83,6 +84,7 @@ module stage1_ctrl_cosim #(
       controller.phi1e   = 1'b1;
       controller.phi2    = 1'b0;
       controller.latch   = 1'b0;
+      controller.reset   = 1'b1;
       controller.dvalid  = 1'b0;
       controller.preset  = 1'b1;
       controller.sel_p   = 1'b0;

@@ -5,14 +5,16 @@
 * VBP   gate of a pfet_01v8 w=5 l=2 unit carrying about 5 uA (tt, 1.8 V, 27 C)
 * VBPC  gate of a pfet_01v8_lvt cascode at 0.7 uA/um, l=1, source 0.33 V below VDDA
 * VBNC  gate of an nfet_01v8 cascode at 1 uA/um, l=1, source 0.33 V above VSSA
+* VBC   gate of one M9 finger carrying its share of the OTA's CM current; the
+*       CMFB's reference, so VCTL settles where M9 gives the designed current
 * VCMI  0.55 V at 1.8 V, a fixed fraction of VDDA
-.subckt bias VBP VBPC VBNC VCMI PD PDB VDDA VSSA
+.subckt bias VBP VBC VBPC VBNC VCMI PD PDB VDDA VSSA
 
 * ---------------------------------------------------------------------------
 * Constant-gm core
 * ---------------------------------------------------------------------------
-XMPA  VBP   VBP   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=20   l=2    ad=5.8    as=5.8    pd=40.58 ps=40.58  $ 4 bias units, gm settles the VBP load fast
-XMPB  VBN   VBP   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=20   l=2    ad=5.8    as=5.8    pd=40.58 ps=40.58  $ 4 bias units
+XMPA  VBP   VBP   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=20   l=2    nf=4 ad=3.625  as=3.625  pd=27.45 ps=27.45  $ 4 bias units, gm settles the VBP load fast
+XMPB  VBN   VBP   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=20   l=2    nf=4 ad=3.625  as=3.625  pd=27.45 ps=27.45  $ 4 bias units
 XMNB  VBN   VBN   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=16   l=1    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ gm reference, near weak inversion
 XMNA1 VBP   VBN   SRC   VSSA  sky130_fd_pr__nfet_01v8     w=16   l=1    ad=4.64   as=4.64   pd=32.58 ps=32.58  $ K = 4 from four units
 XMNA2 VBP   VBN   SRC   VSSA  sky130_fd_pr__nfet_01v8     w=16   l=1    ad=4.64   as=4.64   pd=32.58 ps=32.58
@@ -31,6 +33,12 @@ XMPN  VBNC  VBP   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=5    l=2    ad=1.45 
 XMNN  VBNC  VBNC  NCS   VSSA  sky130_fd_pr__nfet_01v8     w=6.4  l=1    ad=1.856  as=1.856  pd=13.38 ps=13.38  $ M6 density
 XRNC  NCS   VSSA  VSSA        sky130_fd_pr__res_high_po   w=0.35 l=60                                             $ 0.33 V left for M5
 
+* CMFB reference: a replica of one M9 finger at its design current. With VBP
+* as the reference, M9 (l=0.5) and the bias units (l=2) drift apart over
+* corners and the output CM missed VCM by 22 mV at ss, 85 C, low resistors.
+XMPR  VBC   VBC   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=5.2  l=0.5  ad=1.508  as=1.508  pd=10.98 ps=10.98  $ one M9 finger
+XMNR  VBC   VBN   VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=25.6 l=1    ad=7.424  as=7.424  pd=51.78 ps=51.78  $ 6.4 units, half of M9's current
+
 * ---------------------------------------------------------------------------
 * Start-up
 * ---------------------------------------------------------------------------
@@ -47,6 +55,7 @@ XMST  VBP   START VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29 
 * ---------------------------------------------------------------------------
 XMDP  VBP   PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMDC  VBPC  PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMDR  VBC   PDB   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMDN  VBNC  PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMDB  VBN   PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMDS  START PD    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42

@@ -45,8 +45,9 @@ XPFP  OUTP P2B BFP  VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64
 * Side P: summing node, output reset
 * top-plate switch opens first, at the end of phi1e, so its charge is signal-free
 XNSP  SUMP P1E VCMI VSSA sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XNOP  OUTP RS  VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPOP  OUTP RSB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* wide, the open-loop OTA pushes its slew current through the reset until phi2
+XNOP  OUTP RS  VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPOP  OUTP RSB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ===========================================================================
 * Side P: trim section
@@ -156,8 +157,8 @@ XPFN  OUTN P2B BFN  VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64
 
 * Side N: summing node, output reset
 XNSN  SUMN P1E VCMI VSSA sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XNON  OUTN RS  VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPON  OUTN RSB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNON  OUTN RS  VCM  VSSA sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPON  OUTN RSB VCM  VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * ===========================================================================
 * Side N: trim section

@@ -16,36 +16,36 @@ XMN   A     G     B     VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.243
 XMD   B     GB    B     VSSA  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ dummy
 .ends cmfb_nswitch
 
-.subckt cmfb OUTP OUTN VCTL VCM VBP PHI1 PHI1B PHI2 PHI2B PRE PREB PD PDB VDDA VSSA
+.subckt cmfb OUTP OUTN VCTL VCM VBP VBC PHI1 PHI1B PHI2 PHI2B PRE PREB PD PDB VDDA VSSA
 
 * ---------------------------------------------------------------------------
 * Sense capacitors
 * ---------------------------------------------------------------------------
-XCSP  OUTP  VCTL  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                       $ 53 fF, with XCRP inside the 0.15 pF budget
-XCSN  OUTN  VCTL  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCSP  OUTP  VCTL  sky130_fd_pr__cap_mim_m3_1 w=6 l=6                       $ 75 fF, three times the M9 gate load on VCTL
+XCSN  OUTN  VCTL  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * ---------------------------------------------------------------------------
 * Switched capacitors
 * ---------------------------------------------------------------------------
-XCRP  TOPP  BOTP  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                       $ equal to the sense capacitor
-XCRN  TOPN  BOTN  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCRP  TOPP  BOTP  sky130_fd_pr__cap_mim_m3_1 w=6 l=6                       $ equal to the sense capacitor
+XCRN  TOPN  BOTN  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 XS1P  TOPP  VCM   PHI1  PHI1B VDDA VSSA cmfb_tgate
-XS2P  VBP   BOTP  PHI1  PHI1B VSSA      cmfb_nswitch
+XS2P  VBC   BOTP  PHI1  PHI1B VSSA      cmfb_nswitch
 XS3P  TOPP  OUTP  PHI2  PHI2B VDDA VSSA cmfb_tgate
 XS4P  BOTP  VCTL  PHI2  PHI2B VSSA      cmfb_nswitch
 
 XS1N  TOPN  VCM   PHI1  PHI1B VDDA VSSA cmfb_tgate
-XS2N  VBP   BOTN  PHI1  PHI1B VSSA      cmfb_nswitch
+XS2N  VBC   BOTN  PHI1  PHI1B VSSA      cmfb_nswitch
 XS3N  TOPN  OUTN  PHI2  PHI2B VDDA VSSA cmfb_tgate
 XS4N  BOTN  VCTL  PHI2  PHI2B VSSA      cmfb_nswitch
 
 * ---------------------------------------------------------------------------
 * Preset
 * ---------------------------------------------------------------------------
-* VCTL is tied to VBP while phi1 holds the outputs at VCM, which puts the
+* VCTL is tied to VBC while phi1 holds the outputs at VCM, which puts the
 * operating charge on the sense capacitors before the first amplify phase.
-XSPR  VBP   VCTL  PRE   PREB  VSSA      cmfb_nswitch
+XSPR  VBC   VCTL  PRE   PREB  VSSA      cmfb_nswitch
 
 * ---------------------------------------------------------------------------
 * Power-down
@@ -60,12 +60,4 @@ XMDBN BOTN  PDB   VBP   VDDA  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.121
 XMDTP TOPP  PD    VCM   VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMDTN TOPN  PD    VCM   VSSA  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-CWCT  VCTL  VSSA  10f
-CWTP  TOPP  VSSA  4f                                                        $ MIM bottom plate and wiring
-CWTN  TOPN  VSSA  4f
-CWBP  BOTP  VSSA  2f
-CWBN  BOTN  VSSA  2f
 .ends cmfb

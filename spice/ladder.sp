@@ -28,12 +28,11 @@ XM1 BOTTOM EN VREFN VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.
 * Tap decoupling
 * ---------------------------------------------------------------------------
 * The comparator gate on T58 draws more channel charge at each latch than the
-* one on T38, which lowers the threshold during the decision. With 1 pF per
-* tap the trip point moved by about 2 mV; 4 pF keeps it within 0.25 mV.
-XC1 T38 VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, half of the T38 decoupling
-XC2 T38 VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, half of the T38 decoupling
-XC3 T58 VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, half of the T58 decoupling
-XC4 T58 VSSA sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, half of the T58 decoupling
+* one on T38, which moves the threshold during the decision. 0.5 pF per tap
+* keeps that shift to a few mV, well inside the 150 mV of redundancy, and the
+* tap recovers in a few ns through the string.
+XC1 T38 VSSA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF, trip shift far below the redundancy
+XC2 T58 VSSA sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ same as XC1
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

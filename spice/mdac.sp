@@ -4,7 +4,7 @@
 * The side-P summing node drives the OTA's inverting input, so Cf of side P
 * closes the loop from OUTP.
 
-.subckt mdac VINP VINN VREFP VREFN VCM VCMI OUTP OUTN VBP VBPC VBNC
+.subckt mdac VINP VINN VREFP VREFN VCM VCMI OUTP OUTN VBP VBC VBPC VBNC
 + P1 P1B P1E P1EB P2 P2B RS RSB SP SPB SN SNB SZ SZB PR PRB PDA PDAB
 + TR0 TR1 TR2 TR3 TR4 TR0B TR1B TR2B TR3B TR4B VDDA VSSA
 
@@ -14,6 +14,6 @@ Xarray VINP VINN VREFP VREFN VCM VCMI SUMP SUMN OUTP OUTN
 
 Xota   SUMN SUMP OUTP OUTN VCTL VBP VBPC VBNC VDDA VSSA ota
 
-Xcmfb  OUTP OUTN VCTL VCM VBP P1 P1B P2 P2B PR PRB PDA PDAB VDDA VSSA cmfb
+Xcmfb  OUTP OUTN VCTL VCM VBP VBC P1 P1B P2 P2B PR PRB PDA PDAB VDDA VSSA cmfb
 
 .ends mdac

@@ -9,12 +9,12 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DOUT0 DOUT1 DVALID READY VDDA VSSA VDDD VSSD
 
 Xctrl CLK RST_N EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CMPH CMPL
-+ PHI1 PHI1E PHI2 LATCH SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4
++ PHI1 PHI1E PHI2 LATCH RESET SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4
 + DOUT0 DOUT1 DVALID READY VDDD VSSD stage1_ctrl_cosim
 
 Xcore VINP VINN VREFP VREFN VCM OUTP OUTN
-+ PHI1 PHI1E PHI2 LATCH SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4 CMPH CMPL
-+ VDDA VSSA VDDD VSSD stage1_core
++ PHI1 PHI1E PHI2 LATCH RESET SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4
++ CMPH CMPL VDDA VSSA VDDD VSSD stage1_core
 
 .ends stage1
 
@@ -22,11 +22,11 @@ Xcore VINP VINN VREFP VREFN VCM OUTP OUTN
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 DOUT0 DOUT1 DVALID READY VDDA VSSA VDDD VSSD
 
 Xctrl CLK RST_N EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CMPH CMPL
-+ PHI1 PHI1E PHI2 LATCH SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4
++ PHI1 PHI1E PHI2 LATCH RESET SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4
 + DOUT0 DOUT1 DVALID READY VDDD VSSD stage1_ctrl_awake
 
 Xcore VINP VINN VREFP VREFN VCM OUTP OUTN
-+ PHI1 PHI1E PHI2 LATCH SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4 CMPH CMPL
-+ VDDA VSSA VDDD VSSD stage1_core
++ PHI1 PHI1E PHI2 LATCH RESET SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4
++ CMPH CMPL VDDA VSSA VDDD VSSD stage1_core
 
 .ends stage1_awake

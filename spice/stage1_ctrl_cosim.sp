@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 
 .subckt stage1_ctrl_cosim CLK RST_N EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CMPH CMPL
-+ PHI1 PHI1E PHI2 LATCH SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4 DOUT0 DOUT1
-+ DVALID READY VDDD VSSD
++ PHI1 PHI1E PHI2 LATCH RESET SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4 DOUT0
++ DOUT1 DVALID READY VDDD VSSD
 
 * ---------------------------------------------------------------------------
 * Input bridges
@@ -21,17 +21,17 @@ ainputs [CLK RST_N EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CMPH CMPL]
 * d_cosim's initial zeros, is the reset state.
 acontroller [clk_d rst_n_d en_d trim0_d trim1_d trim2_d trim3_d trim4_d cmph_d
 + cmpl_d]
-+ [~phi1_d ~phi1e_d phi2_d latch_d selp_d seln_d selz_d pre_d ~pd_d tq0_d tq1_d
-+ tq2_d tq3_d ~tq4_d ~dout0_d dout1_d dvalid_d ready_d]
++ [~phi1_d ~phi1e_d phi2_d latch_d ~reset_d selp_d seln_d selz_d pre_d ~pd_d
++ tq0_d tq1_d tq2_d tq3_d ~tq4_d ~dout0_d dout1_d dvalid_d ready_d]
 + controller
 
 * ---------------------------------------------------------------------------
 * Output bridges
 * ---------------------------------------------------------------------------
-aoutputs [phi1_d phi1e_d phi2_d latch_d selp_d seln_d selz_d pre_d pd_d tq0_d
-+ tq1_d tq2_d tq3_d tq4_d dout0_d dout1_d dvalid_d ready_d]
-+ [PHI1 PHI1E PHI2 LATCH SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4 DOUT0 DOUT1
-+ DVALID READY]
+aoutputs [phi1_d phi1e_d phi2_d latch_d reset_d selp_d seln_d selz_d pre_d pd_d
++ tq0_d tq1_d tq2_d tq3_d tq4_d dout0_d dout1_d dvalid_d ready_d]
++ [PHI1 PHI1E PHI2 LATCH RESET SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4 DOUT0
++ DOUT1 DVALID READY]
 + logic_out
 
 * ---------------------------------------------------------------------------
@@ -50,8 +50,8 @@ aoutputs [phi1_d phi1e_d phi2_d latch_d selp_d seln_d selz_d pre_d pd_d tq0_d
 * Same controller, starting in slot 0 of an awake conversion with the
 * CMFB preset on. The pins sent inverted follow that state.
 .subckt stage1_ctrl_awake CLK RST_N EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CMPH CMPL
-+ PHI1 PHI1E PHI2 LATCH SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4 DOUT0 DOUT1
-+ DVALID READY VDDD VSSD
++ PHI1 PHI1E PHI2 LATCH RESET SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4 DOUT0
++ DOUT1 DVALID READY VDDD VSSD
 
 * ---------------------------------------------------------------------------
 * Input bridges
@@ -68,17 +68,17 @@ ainputs [CLK RST_N EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CMPH CMPL]
 * d_cosim's initial zeros, is the reset state.
 acontroller [clk_d rst_n_d en_d trim0_d trim1_d trim2_d trim3_d trim4_d cmph_d
 + cmpl_d]
-+ [~phi1_d ~phi1e_d phi2_d latch_d selp_d seln_d selz_d ~pre_d pd_d tq0_d tq1_d
-+ tq2_d tq3_d ~tq4_d ~dout0_d dout1_d dvalid_d ready_d]
++ [~phi1_d ~phi1e_d phi2_d latch_d ~reset_d selp_d seln_d selz_d ~pre_d pd_d
++ tq0_d tq1_d tq2_d tq3_d ~tq4_d ~dout0_d dout1_d dvalid_d ready_d]
 + controller
 
 * ---------------------------------------------------------------------------
 * Output bridges
 * ---------------------------------------------------------------------------
-aoutputs [phi1_d phi1e_d phi2_d latch_d selp_d seln_d selz_d pre_d pd_d tq0_d
-+ tq1_d tq2_d tq3_d tq4_d dout0_d dout1_d dvalid_d ready_d]
-+ [PHI1 PHI1E PHI2 LATCH SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4 DOUT0 DOUT1
-+ DVALID READY]
+aoutputs [phi1_d phi1e_d phi2_d latch_d reset_d selp_d seln_d selz_d pre_d pd_d
++ tq0_d tq1_d tq2_d tq3_d tq4_d dout0_d dout1_d dvalid_d ready_d]
++ [PHI1 PHI1E PHI2 LATCH RESET SELP SELN SELZ PRE PD TQ0 TQ1 TQ2 TQ3 TQ4 DOUT0
++ DOUT1 DVALID READY]
 + logic_out
 
 * ---------------------------------------------------------------------------

@@ -98,22 +98,74 @@ def test_too_few_conversions():
 # ---------------------------------------------------------------------------
 # Settling and wake
 # ---------------------------------------------------------------------------
+def test_settle_figures_of_known_lines():
+    figures = residue.settle("settle 1 0.04 3.0 -4.1 0.5\nsettle -1 -0.11 -12.5 9.1 -0.2")
+    assert figures["error_mv"] == pytest.approx(0.11)
+    assert figures["reset_mv"] == pytest.approx(12.5)
+    assert figures["cm_20ns_mv"] == pytest.approx(9.1)
+    assert figures["cm_40ns_mv"] == pytest.approx(0.5)
+
+
 def test_settle_takes_worst_of_both_orders():
-    assert residue.settle("settle 1 -1.0\nsettle -1 0.2")["error_mv"] == pytest.approx(1.0)
-    assert residue.settle("settle -1 0.2\nsettle 1 -1.0")["error_mv"] == pytest.approx(1.0)
-    assert residue.settle("settle 1 0.2\nsettle -1 -0.7")["error_mv"] == pytest.approx(0.7)
+    assert residue.settle("settle 1 -1.0 0 0 0\nsettle -1 0.2 0 0 0")["error_mv"] == pytest.approx(1.0)
+    assert residue.settle("settle -1 0.2 0 0 0\nsettle 1 -1.0 0 0 0")["error_mv"] == pytest.approx(1.0)
+    assert residue.settle("settle 1 0.2 0 0 0\nsettle -1 -0.7 0 0 0")["error_mv"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("figure, column", [("reset_mv", 2), ("cm_20ns_mv", 3), ("cm_40ns_mv", 4)])
+def test_settle_columns_take_worst_of_both_orders(figure, column):
+    def line(sign, value):
+        values = [sign, 0.1, 0.0, 0.0, 0.0]
+        values[column] = value
+        return "settle " + " ".join(str(v) for v in values)
+
+    low, high = line(1, 2.0), line(-1, -30.0)
+    assert residue.settle(f"{low}\n{high}")[figure] == pytest.approx(30.0)
+    assert residue.settle(f"{high}\n{low}")[figure] == pytest.approx(30.0)
+    low, high = line(1, -30.0), line(-1, 2.0)
+    assert residue.settle(f"{low}\n{high}")[figure] == pytest.approx(30.0)
+    assert residue.settle(f"{high}\n{low}")[figure] == pytest.approx(30.0)
 
 
 def test_settle_needs_both_polarities():
     with pytest.raises(residue.BadData):
-        residue.settle("settle 1 0.1\nsettle 1 0.2")
+        residue.settle("settle 1 0.1 0 0 0\nsettle 1 0.2 0 0 0")
 
 
-def test_wake_takes_worst_case_and_needs_both():
-    assert residue.wake("wake 0 0.2\nwake 1 -1.0")["error_mv"] == pytest.approx(1.0)
-    assert residue.wake("wake 1 -1.0\nwake 0 0.2")["error_mv"] == pytest.approx(1.0)
+@pytest.mark.parametrize("text", [
+    "",
+    "settle 1 0.1 2.0 3.0 4.0\n",
+    "settle 1 0.1\nsettle -1 0.2\n",
+    "settle 1 0.1 2.0 3.0\nsettle -1 0.2 2.0 3.0\n",
+    "settle 1 0.1 2.0 3.0 4.0\nsettle -1 0.2 x 3.0 4.0\n",
+    "settle 1 0.1 2.0 3.0 4.0\nsettle -1 0.2 2.0 nan 4.0\n",
+])
+def test_settle_refuses_missing_or_garbled(text):
     with pytest.raises(residue.BadData):
-        residue.wake("wake 0 0.2")
+        residue.settle(text)
+
+
+ASLEEP = "asleep 0 0.85 0.01\nasleep 1 0.0 -0.3\n"
+
+
+def test_wake_takes_worst_case_and_needs_all():
+    assert residue.wake(ASLEEP + "wake 0 0.2\nwake 1 -1.0\nwake 2 0.5")["error_mv"] == pytest.approx(1.0)
+    assert residue.wake(ASLEEP + "wake 2 0.5\nwake 1 -1.0\nwake 0 0.2")["error_mv"] == pytest.approx(1.0)
+    assert residue.wake(ASLEEP + "wake 0 0.2\nwake 1 0.1\nwake 2 -2.5")["error_mv"] == pytest.approx(2.5)
+    with pytest.raises(residue.BadData):
+        residue.wake(ASLEEP + "wake 0 0.2\nwake 1 -1.0")
+
+
+def test_wake_takes_worst_sleep_drift():
+    wakes = "wake 0 0.2\nwake 1 0.1\nwake 2 0.3\n"
+    assert residue.wake(wakes + ASLEEP)["sleep_drift_mv"] == pytest.approx(0.3)
+    assert residue.wake(wakes + "asleep 1 0.0 -0.3\nasleep 0 0.85 0.01")["sleep_drift_mv"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("asleep", ["", "asleep 0 0.85 2.0\n", "asleep 0 0.85\n", "asleep 0 0.85 nan\n"])
+def test_wake_refuses_a_short_or_missing_sleep(asleep):
+    with pytest.raises(residue.BadData):
+        residue.wake("wake 0 0.2\nwake 1 0.1\nwake 2 0.3\n" + asleep)
 
 
 # ---------------------------------------------------------------------------

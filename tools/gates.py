@@ -18,6 +18,7 @@ LIBERTY  = CELLS / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 SPICE    = CELLS / "spice/sky130_fd_sc_hd.spice"
 PREFIX   = "sky130_fd_sc_hd__"
 BUFFER   = PREFIX + "buf_1"
+WRAPPER  = ROOT / "rtl/stage1_ctrl_cosim.sv"
 
 # ---------------------------------------------------------------------------
 # Pin map
@@ -31,15 +32,23 @@ PINS = [
     ("CMPH",   "cmp_hi",  0), ("CMPL",   "cmp_lo",  0),
     ("PHI1",   "phi1",    0), ("PHI1E",  "phi1e",   0),
     ("PHI2",   "phi2",    0), ("LATCH",  "latch",   0),
-    ("SELP",   "sel_p",   0), ("SELN",   "sel_n",   0),
-    ("SELZ",   "sel_z",   0), ("PRE",    "preset",  0),
-    ("PD",     "pd",      0), ("TQ0",    "trim_q",  0),
-    ("TQ1",    "trim_q",  1), ("TQ2",    "trim_q",  2),
-    ("TQ3",    "trim_q",  3), ("TQ4",    "trim_q",  4),
-    ("DOUT0",  "dout",    0), ("DOUT1",  "dout",    1),
-    ("DVALID", "dvalid",  0), ("READY",  "ready",   0),
+    ("RESET",  "reset",   0), ("SELP",   "sel_p",   0),
+    ("SELN",   "sel_n",   0), ("SELZ",   "sel_z",   0),
+    ("PRE",    "preset",  0), ("PD",     "pd",      0),
+    ("TQ0",    "trim_q",  0), ("TQ1",    "trim_q",  1),
+    ("TQ2",    "trim_q",  2), ("TQ3",    "trim_q",  3),
+    ("TQ4",    "trim_q",  4), ("DOUT0",  "dout",    0),
+    ("DOUT1",  "dout",    1), ("DVALID", "dvalid",  0),
+    ("READY",  "ready",   0),
 ]
 SUPPLIES = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSSD", "VNB": "VSSD"}
+
+# Slave latch nodes of the kit flops, each with its level when Q is 1. The
+# slave holds while CLK is low, so these nodes alone set a flop's state.
+STORAGE = {
+    PREFIX + "dfrtp_1": {"a_1108_47#": 1, "a_1283_21#": 0},
+    PREFIX + "dfstp_1": {"a_1032_413#": 1, "a_1182_261#": 0, "a_1602_47#": 0},
+}
 
 # Clock gates and the low-power cells carry pins or behaviour that the
 # controller must not depend on.
@@ -114,7 +123,57 @@ def node_names(module):
     return names, buffered
 
 
-def netlist(module, pin_orders, outputs):
+def awake_state(module, path=WRAPPER):
+    """Level of every register bit at the awake start of the RTL wrapper."""
+    text = path.read_text()
+    if "if (AWAKE)" not in text:
+        sys.exit(f"gates.py: {path} has no awake start")
+    assignments = re.findall(r"controller\.(\w+)\s*=\s*(\d+)'([bdh])([0-9a-fA-F_]+)\s*;",
+                             text[text.index("if (AWAKE)"):])
+    if not assignments:
+        sys.exit(f"gates.py: no register values in the awake start of {path}")
+    state = {}
+    for name, width, base, digits in assignments:
+        value = int(digits.replace("_", ""), {"b": 2, "d": 10, "h": 16}[base])
+        net = module["netnames"].get(name)
+        if net is None or len(net["bits"]) != int(width):
+            sys.exit(f"gates.py: awake register {name} does not match the mapped netlist")
+        for index, bit in enumerate(net["bits"]):
+            level = (value >> index) & 1
+            if isinstance(bit, str):
+                if bit != str(level):
+                    sys.exit(f"gates.py: {name}[{index}] is tied to {bit}, not {level}")
+                continue
+            if state.setdefault(bit, level) != level:
+                sys.exit(f"gates.py: {name}[{index}] has two awake levels")
+    return state
+
+
+def awake_netlist(pins, flops, state):
+    """The controller with every flop's slave latch set to the awake start."""
+    conditions = []
+    for instance, kind, bit in flops:
+        if kind not in STORAGE:
+            sys.exit(f"gates.py: no storage nodes known for {kind}")
+        if bit not in state:
+            sys.exit(f"gates.py: {instance} ({kind}) holds no register of the awake start")
+        for node, level_if_one in STORAGE[kind].items():
+            level = "{vddd}" if state[bit] == level_if_one else "0"
+            conditions.append(f".ic v(xgates.{instance.lower()}.{node})={level}")
+    ports = " ".join(pins) + " VDDD VSSD"
+    return [
+        "* Same controller, starting in slot 0 of an awake conversion with the",
+        "* CMFB preset on, as stage1_ctrl_awake. The slave latches are set from",
+        "* the operating point and hold while CLK is low, so CLK must start low.",
+        f".subckt stage1_ctrl_gates_awake {ports}",
+        f"Xgates {ports} stage1_ctrl_gates",
+        *conditions,
+        ".ends",
+        "",
+    ]
+
+
+def netlist(module, pin_orders, outputs, state):
     names, buffered = node_names(module)
     cells = sorted(module["cells"].items())
     for source, pin in buffered:
@@ -131,10 +190,13 @@ def netlist(module, pin_orders, outputs):
         ".subckt stage1_ctrl_gates " + " ".join(pin for pin, _, _ in PINS)
         + " VDDD VSSD",
     ]
+    flops = []
     for number, (name, cell) in enumerate(cells, 1):
         kind = cell["type"]
         if kind not in pin_orders:
             sys.exit(f"gates.py: {kind} has no SPICE subcircuit in the kit")
+        if "CLK" in pin_orders[kind]:
+            flops.append((f"X{number}", kind, cell["connections"]["Q"][0]))
         nodes = []
         for pin in pin_orders[kind]:
             if pin in SUPPLIES:
@@ -155,6 +217,7 @@ def netlist(module, pin_orders, outputs):
                 nodes.append(names.setdefault(bit, f"n_{bit}"))
         lines.append(f"X{number} " + " ".join(nodes) + f" {kind}")
     lines += [".ends", ""]
+    lines += awake_netlist([pin for pin, _, _ in PINS], flops, state)
     return "\n".join(lines), len(cells)
 
 
@@ -184,7 +247,7 @@ def main():
         module = json.loads(json_path.read_text())["modules"]["stage1_ctrl"]
         statistics = stat_path.read_text()
 
-    text, cell_count = netlist(module, pin_orders, outputs)
+    text, cell_count = netlist(module, pin_orders, outputs, awake_state(module))
     arguments.output.write_text(text)
     print(statistics.strip())
     print(f"gates.py: {cell_count} cells written to {arguments.output}")

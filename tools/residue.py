@@ -4,7 +4,7 @@
 """Reads the lines a bench deck echoes ('TAG value value ...') and prints figures.
 
     python3 tools/residue.py convert [LOG]   error_lsb
-    python3 tools/residue.py settle  [LOG]   error_mv
+    python3 tools/residue.py settle  [LOG]   error_mv, reset_mv, cm_20ns_mv, cm_40ns_mv
     python3 tools/residue.py wake    [LOG]   error_mv
     python3 tools/residue.py power   [LOG]   total_mw, after checking the residue
 
@@ -132,19 +132,41 @@ def convert(text):
 
 
 def settle(text):
-    """Lines 'settle SIGN ERROR_MV', the error taken in the deck at full precision."""
-    rows = samples(text, "settle", 2)
+    """Lines 'settle SIGN ERROR RESET CM_20NS CM_40NS', all in mV.
+
+    ERROR is taken in the deck at full precision, RESET is the residue 0.5 ns
+    before phi2 rises, and CM_20NS and CM_40NS are the output common mode
+    against VCM 20 ns and 40 ns into phi2.
+    """
+    rows = samples(text, "settle", 5)
     if {row[0] > 0 for row in rows} != {True, False}:
         raise BadData("settling needs a positive and a negative step")
-    return {"error_mv": worst_difference([(row[1], 0) for row in rows])}
+    return {
+        "error_mv":   worst_difference([(row[1], 0) for row in rows]),
+        "reset_mv":   worst_difference([(row[2], 0) for row in rows]),
+        "cm_20ns_mv": worst_difference([(row[3], 0) for row in rows]),
+        "cm_40ns_mv": worst_difference([(row[4], 0) for row in rows]),
+    }
+
+
+# a sleeping node may still move this much in the last 4 us of the sleep
+ASLEEP_DRIFT_MV = 1.0
 
 
 def wake(text):
-    """Lines 'wake CASE ERROR_MV' for the wake from a supply ramp and from power-down."""
+    """Lines 'wake CASE ERROR_MV' for the wakes from a supply ramp (1), from a
+    short power-down (0) and from a long sleep with CLK stopped (2), and lines
+    'asleep NODE LEVEL DRIFT_MV' for the nodes at the end of that sleep."""
     rows = samples(text, "wake", 2)
-    if {row[0] for row in rows} != {0, 1}:
-        raise BadData("wake needs both cases")
-    return {"error_mv": worst_difference([(row[1], 0) for row in rows])}
+    if {row[0] for row in rows} != {0, 1, 2}:
+        raise BadData("wake needs all three cases")
+    asleep = samples(text, "asleep", 3)
+    drift = worst_difference([(row[2], 0) for row in asleep])
+    if drift >= ASLEEP_DRIFT_MV:
+        raise BadData(f"a node still moves {drift:.3g} mV at the end of the sleep, "
+                      "so the sleep is shorter than its power-down settling")
+    return {"error_mv": worst_difference([(row[1], 0) for row in rows]),
+            "sleep_drift_mv": drift}
 
 
 def power(text):

@@ -12,7 +12,7 @@ module tb_stage1_ctrl;
   logic       clock_on = 1'b1;
   logic       rst_n, en, cmp_hi, cmp_lo;
   logic [4:0] trim;
-  logic       phi1, phi1e, phi2, latch, sel_p, sel_n, sel_z, preset, pd;
+  logic       phi1, phi1e, phi2, latch, reset, sel_p, sel_n, sel_z, preset, pd;
   logic [4:0] trim_q;
   logic [1:0] dout;
   logic       dvalid, ready;
@@ -42,26 +42,50 @@ module tb_stage1_ctrl;
     end
   endtask
 
-  function automatic logic [17:0] outputs();
-    return {phi1, phi1e, phi2, latch, sel_p, sel_n, sel_z, preset, pd,
+  function automatic logic [18:0] outputs();
+    return {phi1, phi1e, phi2, latch, reset, sel_p, sel_n, sel_z, preset, pd,
             trim_q, dout, dvalid, ready};
   endfunction
 
-  // Power-down state: phi1 switches held, nothing else driven, flags low
+  // Power-down state: phi1 switches held, outputs reset, nothing else
+  // driven, flags low
   // $isunknown is taken on a variable, because Icarus reports a function
   // result as unknown whatever its value.
   task automatic check_idle(input string when);
-    logic [17:0] state;
+    logic [18:0] state;
 
     state = outputs();
     check(!$isunknown(state), {when, ": no unknown output"});
     check(pd === 1'b1,                         {when, ": pd high"});
     check(phi1 === 1'b1 && phi1e === 1'b1,     {when, ": phi1 and phi1e held high"});
+    check(reset === 1'b1,                      {when, ": reset held high"});
     check(phi2 === 1'b0 && latch === 1'b0,     {when, ": phi2 and latch low"});
     check({sel_p, sel_n, sel_z} === 3'b000,    {when, ": selects low"});
     check(preset === 1'b0,                     {when, ": preset low"});
     check(dvalid === 1'b0 && ready === 1'b0,   {when, ": dvalid and ready low"});
   endtask
+
+  // ---------------------------------------------------------------------------
+  // Reset against phi2
+  // ---------------------------------------------------------------------------
+  // Both are register outputs of one edge, so they may overlap for no time
+  // at all; any overlap that lasts fails.
+  real  reset_fell  = -1.0;
+  real  phi2_rose   = -2.0;
+  real  overlap_from;
+  logic overlapping = 1'b0;
+
+  always @(negedge reset) reset_fell = $realtime;
+  always @(posedge phi2)  phi2_rose  = $realtime;
+
+  always @(reset or phi2)
+    if (reset === 1'b1 && phi2 === 1'b1) begin
+      if (!overlapping) overlap_from = $realtime;
+      overlapping = 1'b1;
+    end else if (overlapping) begin
+      overlapping = 1'b0;
+      check($realtime == overlap_from, "reset and phi2 never both high");
+    end
 
   // ---------------------------------------------------------------------------
   // Comparator cases
@@ -94,11 +118,12 @@ module tb_stage1_ctrl;
   task automatic run_conversions(input int count);
     logic [1:0]  code_previous, code_now;
     logic [4:0]  trim_now;
-    logic [17:0] snapshot;
+    logic [18:0] snapshot;
     logic        amplify;
     string       where;
 
     check(pd === 1'b1 && preset === 1'b0, "one edge after release: still powered down");
+    check(reset === 1'b1, "one edge after release: outputs still reset");
     code_previous = dout;
 
     for (int conversion = 1; conversion <= count; conversion++) begin
@@ -115,6 +140,7 @@ module tb_stage1_ctrl;
         check(phi1   === (slot <= 8),                           {where, ": phi1"});
         check(phi1e  === (slot <= 7),                           {where, ": phi1e"});
         check(latch  === (slot == 8),                           {where, ": latch"});
+        check(reset  === (slot <= 9),                           {where, ": reset"});
         check(phi2   === amplify,                               {where, ": phi2"});
         check(dvalid === amplify,                               {where, ": dvalid"});
         check(preset === (conversion <= 5 && slot <= 8),        {where, ": preset"});
@@ -124,6 +150,8 @@ module tb_stage1_ctrl;
         check(sel_p  === (amplify && code_now == 2'b10),        {where, ": sel_p"});
         check(sel_n  === (amplify && code_now == 2'b00),        {where, ": sel_n"});
         check(sel_z  === (amplify && code_now == 2'b01),        {where, ": sel_z"});
+        if (slot == 10)
+          check(reset_fell == phi2_rose,                        {where, ": reset falls as phi2 rises"});
         check(trim_q === trim_now,                              {where, ": trim_q"});
 
         // Comparators settle before the decision edge and move again in phi2,
