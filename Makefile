@@ -56,11 +56,14 @@ test: unit-test rtl-test signoff
 unit-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+# the coupling of each output to its own summing node, from the core's
+# extracted netlist, held under 0.02 fF (layout/coupling.py)
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+	$(PYTHON) layout/coupling.py build/signoff/core/netlists/ota.spice
 
 clean:
 	rm -rf build

@@ -42,9 +42,9 @@ VSHORTN shortn 0   0.85
 XSHORT  inp inn shortp shortn vctl vbp vbpc vbnc vdda 0 ota
 
 .control
+* Figures at the ports only: with the drawn OTA the devices are the
+* extractor's fingers, so no device is probed by name.
 save v(outp) v(outn) v(inp) v(inn) i(vddo) i(vshortp) i(vshortn)
-save @m.xshort.xm1p.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xshort.xm1n.msky130_fd_pr__pfet_01v8_lvt[gm]
-save @m.xshort.xm2p.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xshort.xm2n.msky130_fd_pr__pfet_01v8_lvt[gm]
 
 * gain between -0.3 V and +0.3 V differential output
 alter VTARGET dc=0.3
@@ -60,14 +60,10 @@ let vid_low = v(inp)-v(inn)
 let gain_db = 20*log10(( $vod_high - vod_low )/( $vid_high - vid_low ))
 set gain_db = "$&gain_db"
 
-* operating point and device transconductance
+* operating point
 alter VTARGET dc=0
 op
 let ota_ua = -1e6*i(vddo)
-let gm1 = (@m.xshort.xm1p.msky130_fd_pr__pfet_01v8_lvt[gm]+@m.xshort.xm1n.msky130_fd_pr__pfet_01v8_lvt[gm])/2
-let gm2 = (@m.xshort.xm2p.msky130_fd_pr__pfet_01v8_lvt[gm]+@m.xshort.xm2n.msky130_fd_pr__pfet_01v8_lvt[gm])/2
-let gm_paths = gm2+4*gm1
-set gm_paths = "$&gm_paths"
 set ota_ua = "$&ota_ua"
 
 * small signal, M + N = 4
@@ -85,9 +81,11 @@ meas ac gm_re find gmreal at=10k
 let ugf_mhz = ugf/1e6
 let pm_deg = 180+phase_ugf
 let gm_ms = 1e3*gm_s
-let gm_paths_ratio = gm_re / $gm_paths
+* the real part of Gm at 10 kHz is positive when the mirror paths add to
+* the folded path, and negative when they subtract (design review, R1)
+let gm_re_ms = 1e3*gm_re
 let gain_db = $gain_db
 let ota_ua = $ota_ua
-print gain_db ugf_mhz pm_deg gm_ms gm_paths_ratio ota_ua
+print gain_db ugf_mhz pm_deg gm_ms gm_re_ms ota_ua
 .endc
 .end

@@ -6,11 +6,14 @@ Design notes
 ============
 
 Each entry is a failure met while designing a block, its cause and the fix.
-Every figure comes from the schematic netlists, at the corners named: from
-each block's own decks while it was designed (benches/ota_open.sp,
-benches/startup.sp, benches/comparator.sp, benches/drivers.sp and scratch
-decks that are not kept), and from `signoff run signoff/stage1.toml` and
-`signoff sim` of its benches for the stage.
+Figures come from the schematic netlists unless an entry says extracted, at
+the corners named: from each block's own decks while it was designed
+(benches/ota_open.sp, benches/startup.sp, benches/comparator.sp,
+benches/drivers.sp and scratch decks that are not kept), and from
+`signoff run signoff/stage1.toml` and `signoff sim` of its benches for the
+stage. Extracted figures come from `signoff run signoff/core.toml`, or from
+`signoff sim` of a stage bench, which simulates the OTA and CMFB extracted
+from build/layout.
 
 1. OTA
 ------
@@ -28,6 +31,40 @@ decks that are not kept), and from `signoff run signoff/stage1.toml` and
    The output common mode was 60 to 80 mV low 40 ns into phi2, because M9 at
    l = 2 um made the CM loop slow. M9 went to l = 1 um and carries most of
    the Z current, and the low-voltage CMFB switches became NMOS with dummies.
+
+1.4 Extracted operating point off the schematic
+   The first extraction of the drawn OTA gave 8 % more tail current than the
+   schematic, VCTL 15 mV lower and the output common mode 25 mV off. The
+   schematic gave each device as one wide gate, which the kit's models bin
+   differently from the drawn fingers. Every OTA and bias device now carries
+   the nf of its drawing (MT 20, M1 and M2 8, M6 and M7 4, the rest 2), with
+   the areas and perimeters of shared diffusion, and the extracted and
+   schematic operating points agree within 0.1 mV.
+
+1.5 Cc against the drawn X node
+   Cc = gm1 Cx / (gm3 - gm1) was sized on an estimated Cx. The extraction
+   gives 45.9 fF of wiring at X, 16 fF of it the fringe from Cc's top plate
+   (INN) to X. Cc went to 13.55 um square, 375 fF of plate and 15 fF of
+   fringe. Differential phase margin on the extracted core: 78.7 to
+   87.5 deg (`signoff run signoff/core.toml`).
+
+1.6 Common-mode dip at the start of phi2
+   At the start of phi2 the output common mode dips. During slewing the sink side carries M times 2 I1, about 95 uA, and the source
+   side I8 + I9, about 69 uA, so each output loses about 13 uA of common-mode
+   current until the loop is linear. N = 3 balanced the two currents (a dip
+   of 53 mV in that scratch run), but the common mode then rang (+20 mV at 10 ns, 2.2 mV left at
+   20 ns at ss, -40 C), and that change was dropped. The dip is now carried
+   by a faster CM loop (2.5 and 2.6).
+
+1.7 Path from output common mode to residue
+   The residue error 40 ns into phi2 followed the output CM at about 1 %. In
+   a scratch deck an ideal CM servo moved the static residue by less than
+   0.01 mV for a 20 mV CM offset, so the path is dynamic: the residue tail
+   follows the CM transient through the summing nodes, where Cc and the
+   array load the CM loop. The same deck with an ideal, fast CM servo cut the
+   40 ns error at tt from 0.021 to 0.0006 mV. The fix is a faster CM loop and
+   the reset phase (2.5, 2.6, 7.2); the settle deck prints the CM error 20
+   and 40 ns into phi2 beside the residue error.
 
 2. CMFB
 -------
@@ -58,6 +95,36 @@ decks that are not kept), and from `signoff run signoff/stage1.toml` and
    widths that balance the two in the kit model. The balance has no margin
    for real junction mismatch. In operation the nodes are refreshed every
    conversion, so a residual leak of a few pA moves them by microvolts only.
+
+2.4 Leakage-balance devices removed
+   The balance devices of 2.3 were tuned to the kit model with no margin for
+   real junctions, and existed only for the loop deck. The loop deck now
+   holds each floating node once, to a driven node, through a large inductor
+   at its phi2 voltage in steady conversion, so the holds form a tree and
+   carry no DC error; it fails if any hold carries 10 nA or more. The
+   devices left cmfb.sp and caparray.sp. The hold currents are 0.003 to
+   0.017 nA on the extracted core.
+
+2.5 A wider M9 does not speed the CM loop
+   The CM crossover was 0.20 to 0.23 of the differential one, and doubling
+   M9's width left the CM loop gain flat: the sense-capacitor divider
+   Cs / (Cs + Cgs9) falls as fast as gm9 rises. M9 went to l = 0.5 um at a
+   quarter of its gate area (10.4 um in two fingers a side, most of the Z
+   current), and the sense and switched capacitors from 5 to 6 um square
+   (75 fF, three times M9's gate load on VCTL). The CM crossover is now 17 to
+   26 MHz, 0.37 to 0.40 of the differential one, with 85 to 90 deg of CM
+   margin, on the extracted core.
+
+2.6 CMFB reference
+   With VBP as the CMFB's reference, VCTL settles where M9 carries the
+   current that a bias unit's gate voltage gives, and M9 (l = 0.5 um) and the
+   bias units (l = 2 um) drift apart over process, temperature and resistor
+   corners. At ss, 85 C, 1.71 V with resistors and capacitors low, the output
+   CM missed VCM by 22 mV and the loop deck's 20 mV check failed. The
+   reference is now VBC, the gate of a replica of one M9 finger at its design
+   current in the bias (XMPR, XMNR). The loop deck's output CM offset is 1.4
+   to 6.3 mV at the four corners on the extracted core, and 1.1 to 7.8 mV at
+   the crossings in a scratch run on the schematic.
 
 3. Bias
 -------
@@ -94,7 +161,17 @@ decks that are not kept), and from `signoff run signoff/stage1.toml` and
 4.2 Tap decoupling
    With 1 pF on each tap, the threshold pair drew more channel charge from
    T58 than from T38 and moved the trip point by about 2 mV. 4 pF on each tap
-   keeps the shift within 0.25 mV.
+   kept the shift within 0.25 mV, against a redundancy of 150 mV: 8 pF of MIM
+   for a shift the redundancy absorbs 70 times over. The taps now carry
+   0.5 pF each. The comparator deck takes the DUT's threshold from sources at
+   the tap levels through 50 ohm and loads the real taps with the second
+   comparator, and prints the shift: 1.4 to 2.1 mV over the four corners,
+   with resolve times of 0.56 to 1.09 ns.
+
+4.3 Comparator offset
+   The offset deck ramps the input past each threshold with the ladder in
+   place. Over 30 mismatch samples at tt, the 3-sigma trip error is 30.1 mV
+   (high) and 38.1 mV (low), a quarter of the 150 mV redundancy.
 
 5. Drivers
 ----------
@@ -157,6 +234,17 @@ decks that are not kept), and from `signoff run signoff/stage1.toml` and
    switches are now nfet_01v8_lvt and pfet_01v8_lvt (l = 0.35 um), and convert
    gives 0.39 LSB at that corner.
 
+7.2 Output reset against the open-loop OTA
+   The output reset opened with phi1, so in the gap before phi2 the loop was
+   open, and a kick on the floating summing nodes drove the residue to
+   -1.47 V at tt before a +0.6 V residue. The controller now has a reset
+   output that holds the outputs at VCM through the whole phi1 half and falls
+   on the edge that raises phi2. With the reset switches at w = 3 um (nfet)
+   and 6 um (pfet) the residue 0.5 ns before phi2 was still 81 mV at ss,
+   -40 C: the open-loop OTA drives its slew current into the reset until
+   phi2. At four times the width it is 10 to 15 mV (settle deck, extracted
+   core), and a driver of its own (wn = 5) drives the 150 fF of RSB.
+
 8. Benches
 ----------
 
@@ -165,3 +253,119 @@ decks that are not kept), and from `signoff run signoff/stage1.toml` and
    where the open-loop OTA rails. The awake start is inside slot 0, so a
    conversion starts half a clock before its nominal time; the stop now falls
    in slot 18.
+
+8.2 Loop deck at a latched operating point
+   With the holds of 2.4 the DC operating point at the slow corners has a
+   second solution, with the outputs at the rails and the summing nodes off
+   VCMI, and ngspice found it from its default start. A .nodeset at the
+   steady-conversion levels starts the solver on the right side. A hold drawn
+   as an inductor, a source and a resistor with an inner node of its own left
+   that node floating at DC; the elements now run in series with no
+   floating node.
+
+8.3 Power bench over its run-time budget
+   The power bench woke the stage from reset and took 366 s at tt. The
+   gate-level controller now starts awake in slot 0, as the behavioural one
+   does, and the bench averages two whole conversions, one of each decision,
+   from the first phi2; it runs in 88 s and gives 0.81 mW at tt.
+
+8.4 Wake after a long sleep
+   The wake deck slept 300 ns with CLK running. A third case sleeps 20 us
+   with the clock source stopped (two pulse sources in series with a limited
+   count), restarts CLK 100 ns before EN, and prints the drift of 13 nodes
+   over the last 4 us of the sleep; the post script fails if any still moves
+   by 1 mV. .tran takes a maximum step of 100 ns, so the sleep is not cut
+   into print steps.
+
+9. Layout
+---------
+
+9.1 Output to summing-node coupling
+   Each output of the OTA runs beside the summing node of its own feedback
+   path, and coupling between them adds to Cf (0.05 fF moves the jump by
+   0.01 %). The drawing keeps the summing nodes away from the outputs, and the
+   extracted netlist of `signoff run signoff/core.toml` has no coupling
+   element between an output and a summing node: layout/coupling.py prints
+   0.0000 fF for all four pairs, against 0.02 fF a side.
+
+10. Crossings
+-------------
+
+Outside CI, once, each block's shortest bench ran at the crossings that the
+specification's ranges allow beyond the four sign-off corners: ss at
+-40 C and 1.89 V with resistors and capacitors high (ss_cold_1v89); ff at
+85 C and 1.71 V (ff_hot_1v71); ss at 85 C and 1.71 V with resistors and
+capacitors low (ss_hot_rc_low); ff at -40 C and 1.89 V with resistors and
+capacitors high (ff_cold_rc_high). The runs are `signoff sim` of the
+project's benches on 2026-12-25, on the circuits of commit 16b3426 with the
+OTA and CMFB extracted, from a scratch configuration that differs from
+signoff/stage1.toml only in its corners (not kept). Every row that these
+benches carry is met at every crossing; settling_20msps, a stretch row, is
+missed as at the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ss_cold_1v89
+     - ff_hot_1v71
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+   * - ota_open: DC gain, UGF into 1.05 pF, Gm, current
+     - 69.8 dB, 147 MHz, 1.09 mS, 173 uA
+     - 63.1 dB, 152 MHz, 1.04 mS, 273 uA
+     - 60.6 dB, 169 MHz, 1.23 mS, 334 uA
+     - 70.7 dB, 148 MHz, 1.08 mS, 175 uA
+   * - loop: phase margin, CM phase margin
+     - 82.0, 88.7 deg
+     - 85.7, 86.2 deg
+     - 84.8, 84.4 deg
+     - 81.9, 87.8 deg
+   * - loop: summing-node and output CM offsets, largest hold
+     - 1.3, 5.4 mV, 0.006 nA
+     - 1.8, 3.1 mV, 0.018 nA
+     - 3.7, 8.4 mV, 0.016 nA
+     - 0.01, 1.7 mV, 0.006 nA
+   * - startup: bias start-up, bias current
+     - 128 ns, 123 uA
+     - 127 ns, 148 uA
+     - 118 ns, 183 uA
+     - 129 ns, 119 uA
+   * - comparator: trip shift, resolve time
+     - 1.54 mV, 0.84 ns
+     - 1.91 mV, 0.63 ns
+     - 1.85 mV, 0.90 ns
+     - 1.72 mV, 0.56 ns
+   * - drivers: slowest edge, pair skew, RS fall before P2 rise
+     - 0.199 ns, 59 ps, 29 ps
+     - 0.202 ns, 62 ps, 45 ps
+     - 0.256 ns, 57 ps, 98 ps
+     - 0.160 ns, 50 ps, 5 ps
+   * - pdcurrent at 85 C
+     - 0.0030 uA
+     - 0.0128 uA
+     - 0.0024 uA
+     - 0.0156 uA
+   * - settle at 10 MS/s: error at 40 ns, reset residue, CM at 20 and 40 ns
+     - 0.014 mV, 5.2 mV, 0.13 and 7.5 mV
+     - 0.008 mV, 11.1 mV, 5.2 and 4.0 mV
+     - 0.002 mV, 21.0 mV, 11.2 and 10.8 mV
+     - 0.007 mV, 4.2 mV, 3.0 and 2.7 mV
+   * - settle at 20 MS/s: error at 20 ns (stretch)
+     - 4.04 mV, missed
+     - 0.94 mV, missed
+     - 0.14 mV
+     - 2.86 mV, missed
+
+At ss_hot_rc_low the bias runs high (low resistors) and hot, and the OTA's
+gain falls to 60.6 dB; the loop gain there is 53.4 dB. The reset switch
+opens up to 98 ps before phi2 closes the loop, both driven from one clock
+edge; the reset residue stays within 21 mV. No block stopped working, so no
+crossing was added as a row.
+
+10.1 OTA open-loop deck against the drawn OTA
+   benches/ota_open.sp probed the gm of M1 and M2 by device name, which the
+   extracted netlist does not have (its devices are the extractor's
+   fingers), and the deck failed at every crossing. It now prints figures
+   at the ports only: gain, UGF, Gm and its real part at 10 kHz, which is
+   negative when the mirror paths subtract.

@@ -27,8 +27,10 @@ benches, the rest from the sign-off run that section 2 of the README names.
      - serious
      - Cross-coupled mirrors, X of each half drives Y and Z of the other
        half; Cc from the opposite summing node to X.
-     - ota_open bench (gain_db 71.7 dB, gm_paths_ratio 0.91, both positive);
-       loop.pm_deg; convert at tt.
+     - ota_open bench, whose real part of Gm at 10 kHz turns negative when
+       the paths subtract (1.14 mS at tt on the extracted OTA; on the
+       schematic of the first landing 0.91 of gm2 + (M + N) gm1); loop.pm_deg;
+       convert at tt.
    * - R2
      - Cc counted in Cx moves the mirror pole to gm3 / (Cx + Cc), and with
        gm1 = 2 gm3 the phase margin at ss_hot comes out at 46 to 55 degrees.
@@ -117,3 +119,106 @@ benches, the rest from the sign-off run that section 2 of the README names.
      - The settle deck stops CLK in slot 18, so phi2 stays high, and takes
        the final value 240 to 290 ns after the judged instant.
      - settle.error_mv.
+
+Second round
+------------
+
+A second review read the first landing's netlists and decks and reran its
+settle and loop decks with their waveforms written out; a further review
+read the changed plan and reran copies of the loop deck. Its figures came
+from the decks' own outputs recombined or rerun outside CI. The figures in
+the last column below are the project's own runs after the repairs:
+`signoff run signoff/core.toml` and `signoff run signoff/stage1.toml` on
+2026-12-25, on the circuits of commit 16b3426, with the OTA and CMFB
+extracted from layout/core.py and the other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The loop deck combined its injections as (Tv Ti + 1) / (Tv + Ti),
+       which printed 100.7 deg of differential margin at tt where
+       Middlebrook's form gives 82.1 deg, and read 96.0 deg on a two-pole
+       loop of 73.0 deg.
+     - serious
+     - tools/loopgain.py combines Tv and Ti as T = (Tv Ti - 1) / (Tv + Ti + 2)
+       and prints gain, crossover, phase margin and gain margin of both
+       loops.
+     - tests/test_loopgain.py: the two-pole loop of 73.0 deg, broken where
+       its two sides have unequal impedances, reads within 0.5 deg, with
+       swapped and garbled inputs. Extracted core: phase margin 78.7 to
+       87.5 deg, crossover 44 to 70 MHz, gain margin 22.7 to 27.5 dB; CM
+       margin 85.5 to 89.6 deg at 17 to 26 MHz.
+   * - V2
+     - The 1 Tohm holds needed leakage-balance devices in the product, and
+       replacing them by inductors closed a loop of holds or forced a state
+       other than steady conversion while the node check passed.
+     - serious
+     - The balance devices left cmfb.sp and caparray.sp. The loop deck holds
+       each floating node once, to a driven node, through a large inductor
+       at its phi2 voltage, so the holds form a tree.
+     - The loop deck fails when a hold carries 10 nA or more; the largest
+       hold current is 0.003 to 0.017 nA over the corners.
+   * - V3
+     - The output reset opened with phi1, and in the open-loop gap a kick
+       on the summing nodes drove the residue to -1.47 V at tt before a
+       +0.6 V residue.
+     - serious
+     - The controller's reset output holds the outputs at VCM through the
+       phi1 half and falls on the edge that raises phi2, with its own driver;
+       the reset switches are four times wider (design notes, 7.2).
+     - Icarus test tests/rtl/tb_stage1_ctrl.sv (make rtl-test). Project row
+       reset_residue, the residue 0.5 ns before phi2 within 50 mV: 5.8 to
+       15.5 mV over the corners.
+   * - V4
+     - The residue error at 40 ns followed the output CM at about 1 %, the
+       CM crossover was 0.20 to 0.23 of the differential one, and a wider
+       M9 did not help. The same tail missed settling_20msps (2.43 mV at
+       ss_cold).
+     - serious
+     - M9 at l = 0.5 um and a quarter of its gate area, CMFB capacitors at
+       75 fF, and the CMFB referred to VBC, a replica of one M9 finger
+       (design notes, 1.6, 1.7, 2.5, 2.6).
+     - settle prints the output CM error 20 and 40 ns into phi2: 0.9 to
+       6.4 mV and 1.3 to 8.6 mV. settling 0.0035 to 0.024 mV. CM crossover
+       0.37 to 0.40 of the differential one. settling_20msps 0.036 to
+       4.95 mV, missed at ss_hot and ss_cold; one attempt is recorded in
+       doc/settling_20msps.rst and the row stands in signoff/pending.
+   * - V5
+     - The wake deck slept 300 ns with CLK running; no case covered a sleep
+       longer than the slowest power-down node or a wake with CLK
+       restarting.
+     - minor
+     - A third wake case sleeps 20 us with the clock source stopped and
+       restarts CLK before EN, at the corner's temperature; the post script
+       fails if a sleeping node still moves 1 mV in the last 4 us.
+     - wake.error_mv, worst of the three cases: 0.0003 to 0.0054 mV.
+   * - V6
+     - Coupling from an output to the summing node of its own feedback path
+       adds to Cf, 0.05 fF moving the jump by 0.01 %.
+     - serious
+     - The drawing keeps the summing nodes away from the outputs; the model
+       is to take Cs_eff / Cf from the extracted MDAC (next part).
+     - layout/coupling.py on the extracted OTA, run by make test, fails at
+       0.02 fF: 0.0000 fF on all four output to summing-node pairs.
+       model.jump_diff_pct comes with the model (signoff/pending).
+   * - V7
+     - The model row's budget had no share for incomplete settling.
+     - serious
+     - The model takes its step response from the extracted MDAC.
+     - Comes with the model (signoff/pending).
+   * - V8
+     - 8 pF of MIM on the comparator taps held the trip points within
+       0.25 mV against 150 mV of redundancy; the power bench was over its
+       run-time budget.
+     - minor
+     - 0.5 pF on each tap. The gate-level controller starts awake and the
+       power bench averages two whole conversions.
+     - comparator bench: trip shift 1.4 to 2.1 mV (design notes, 4.2).
+       power 0.87 mW at tt.

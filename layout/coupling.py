@@ -1,7 +1,11 @@
 # ---------------------------------------------------------------------------
 # coupling.py  output-to-summing coupling and X load of the OTA
 # ---------------------------------------------------------------------------
-"""Only capacitor elements count. The gates, junctions and MIM units of the
+"""Prints the coupling of each output to each summing node and the wiring at
+X, and fails when an output couples to the summing node of its own feedback
+path by LIMIT_FF or more.
+
+Only capacitor elements count. The gates, junctions and MIM units of the
 devices are in their models, so the X totals are the wiring's share."""
 
 import re
@@ -10,6 +14,10 @@ from pathlib import Path
 
 DEFAULT = Path("build/extracted/ota.spice")
 PAIRS = [("OUTP", "INN"), ("OUTN", "INP"), ("OUTP", "INP"), ("OUTN", "INN")]
+# each output to the summing node of its own feedback path (OUTP closes the
+# loop to INN through Cf of side P); this coupling adds to Cf
+FEEDBACK = [("OUTP", "INN"), ("OUTN", "INP")]
+LIMIT_FF = 0.02
 TOTALS = ["XP", "XN"]
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
@@ -99,7 +107,11 @@ def main(argv):
         return 1
     for name, femtofarads in found.items():
         print(f"{name} = {femtofarads:.4f}")
-    return 0
+    over = [(a, b) for a, b in FEEDBACK if found[f"{a.lower()}_{b.lower()}_ff"] >= LIMIT_FF]
+    for a, b in over:
+        print(f"coupling.py: {a} to {b} is {found[f'{a.lower()}_{b.lower()}_ff']:.4f} fF, "
+              f"at least {LIMIT_FF} fF", file=sys.stderr)
+    return 1 if over else 0
 
 
 if __name__ == "__main__":

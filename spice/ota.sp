@@ -25,7 +25,7 @@ XM4PB ZP    XN    VSSA  VSSA  sky130_fd_pr__nfet_01v8     w=12 l=0.5 nf=2  ad=2.
 XM6P  OUTN  VBNC  YP    VSSA  sky130_fd_pr__nfet_01v8     w=16 l=1 nf=4  ad=2.9    as=2.9    pd=21.45   ps=21.45    $ long for gm*ro
 XM7P  OUTN  VBPC  ZP    VDDA  sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=4  ad=3.625  as=3.625  pd=26.45   ps=26.45    $ long for gm*ro of the weak lvt device
 XM8P  ZP    VBP   VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=10 l=2 nf=2  ad=2.175  as=2.175  pd=15.87   ps=15.87    $ 2 bias units, most of Z current goes through M9
-XM9P  ZP    VCTL  VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=10.4 l=0.5 nf=2  ad=2.262  as=2.262  pd=16.47   ps=16.47    $ short, a quarter of the l = 1 um gate load on VCTL; width puts VCTL on VBP
+XM9P  ZP    VCTL  VDDA  VDDA  sky130_fd_pr__pfet_01v8     w=10.4 l=0.5 nf=2  ad=2.262  as=2.262  pd=16.47   ps=16.47    $ short, a quarter of the l = 1 um gate load on VCTL; each finger matches the VBC replica
 XCCP  INN   XP    sky130_fd_pr__cap_mim_m3_1 w=13.55 l=13.55                                                  $ gm1 Cx / (gm3 - gm1) with the drawn Cx, 375 fF and 15 fF of fringe to XP
 
 * ---------------------------------------------------------------------------

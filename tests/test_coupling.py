@@ -37,6 +37,15 @@ def test_printed_lines():
     assert float(printed["xn_total_ff"]) == pytest.approx(15.5, abs=1e-4)
 
 
+@pytest.mark.parametrize("case, side, other", [("coupling_over_p", "OUTP to INN", "OUTN to INP"),
+                                               ("coupling_over_n", "OUTN to INP", "OUTP to INN")])
+def test_feedback_coupling_over_limit_fails(case, side, other):
+    result = run(CASES / f"{case}.spice")
+    assert result.returncode != 0
+    assert side in result.stderr
+    assert other not in result.stderr
+
+
 def test_missing_net_fails():
     result = run(CASES / "coupling_missing_net.spice")
     assert result.returncode != 0

@@ -36,45 +36,67 @@ section III.B.
 
 ## 2. Results
 
-The figures below come from one run of `signoff run signoff/stage1.toml` on
-2026-12-25, on the circuits of commit b2c8667, at the corners tt (1.8 V,
-27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, -40 C, res
-and cap high) and ff_cold (1.89 V, -40 C, res and cap low). Every figure is
-from the schematic netlists (hand-written SPICE, kit devices, estimated wire
-loads); nothing is drawn or extracted yet, and the real-number model does not
-exist yet. That run ended SIGNOFF FAIL only because two open rows were listed under
-the wrong keys in signoff/pending. The check of section 8, on the same
-circuits with the list corrected, ended SIGNOFF OPEN with the same figures.
+The figures below come from one run of `signoff run signoff/stage1.toml`
+and one of `signoff run signoff/core.toml`, both on 2026-12-25 on the
+circuits of commit 16b3426, at the corners tt (1.8 V, 27 C), ss_hot (1.71 V,
+85 C, res and cap high), ss_cold (1.71 V, -40 C, res and cap high) and
+ff_cold (1.89 V, -40 C, res and cap low). In both runs the OTA and the CMFB
+are the cells drawn by layout/core.py and extracted by signoff (capacitance
+only); every other block is its schematic netlist (hand-written SPICE, kit
+devices, junction areas, estimated wire loads). signoff's table says "met on
+the schematic" for these rows because the stage is not extracted whole. The
+real-number model does not exist yet. The stage1 run ended SIGNOFF OPEN, with
+only the rows of signoff/pending open, and the core run SIGNOFF PASS.
 
-| Row | Limit | Worst | Where | Range over corners |
-|---|---|---|---|---|
-| convert_typical (input rebuilt from D and residue, error from best-fit line) | at most 1 LSB | 0.46 LSB | tt | |
-| convert | at most 1 LSB | 0.51 LSB | ff_cold | 0.39 to 0.51 |
-| settling, 40 ns into phi2 after a 0.6 V step, 10 MS/s | at most 0.5 mV | 0.114 mV | ss_cold | 0.041 to 0.114 |
-| phase_margin, differential loop in phi2 | at least 60 deg | 95.2 deg | ff_cold | 95.2 to 105.0 |
-| cm_phase_margin, CM loop through the CMFB | at least 45 deg | 121.7 deg | ff_cold | 121.7 to 125.9 |
-| jump_trimmed, residue jump after trim | at most 0.2 % | 0.061 % | ss_hot | 0.013 to 0.061 |
-| jump_trimmed_mismatch, 5 samples at tt and ss_hot | at most 0.2 % | 0.059 % | ss_hot sample 3 | 0.0002 to 0.059 |
-| wake, sixth phi2 after EN against steady state | at most 1 mV | 0.011 mV | ss_hot | 0.0002 to 0.011 |
-| power at 10 MS/s, logic as kit cells | at most 3.6 mW | 0.78 mW | tt | |
-| powerdown_current at 85 C, supplies and reference pins | at most 2 uA | 0.014 uA | ff_cold | 0.002 to 0.014 |
-| bias_startup | at most 200 ns | 134 ns | ss_hot | 101 to 134 |
-| jump_untrimmed at code 16 (reported) | none | 0.30 % | ff_cold | 0.23 to 0.30, jump short |
-| slope_gain after trim (reported) | none | 2.0017 | tt | 2.0003 to 2.0018 |
-| settling_20msps (stretch) | at most 0.5 mV | 2.43 mV, missed | ss_cold | 0.03 to 2.43 |
-| model_jump, sndr, logic and flow rows | | not built | | signoff/pending |
+| Row | Limit | Worst | Where | Range over corners | Run |
+|---|---|---|---|---|---|
+| convert_typical (input rebuilt from D and residue, error from best-fit line) | at most 1 LSB | 0.53 LSB | tt | | stage1 |
+| convert | at most 1 LSB | 0.57 LSB | ff_cold | 0.47 to 0.57 | stage1 |
+| settling, 40 ns into phi2 after a 0.6 V step, 10 MS/s | at most 0.5 mV | 0.024 mV | ss_cold | 0.0035 to 0.024 | stage1 |
+| phase_margin, differential loop in phi2 | at least 60 deg | 78.7 deg | ff_cold | 78.7 to 87.5 | stage1, core |
+| cm_phase_margin, CM loop through the CMFB | at least 45 deg | 85.5 deg | ff_cold | 85.5 to 89.6 | stage1 |
+| jump_trimmed, residue jump after trim | at most 0.2 % | 0.048 % | ff_cold | 0.006 to 0.048 | stage1 |
+| jump_trimmed_mismatch, 5 samples at tt and ss_hot | at most 0.2 % | 0.016 % | ss_hot sample 1 | 0.0014 to 0.016 | stage1 |
+| wake, sixth phi2 after EN against steady state, worst of three cases | at most 1 mV | 0.0054 mV | ss_hot | 0.0003 to 0.0054 | stage1 |
+| power at 10 MS/s, logic as kit cells | at most 3.6 mW | 0.87 mW | tt | | stage1 |
+| powerdown_current at 85 C, supplies and reference pins | at most 2 uA | 0.016 uA | ff_cold | 0.002 to 0.016 | stage1 |
+| bias_startup | at most 200 ns | 141 ns | ss_hot | 104 to 141 | stage1 |
+| convert_mismatch (project row), 5 samples at tt | at most 1 LSB | 0.70 LSB | tt sample 1 | 0.51 to 0.70 | stage1 |
+| comparator_offset_high (project row), 3 sigma of 30 samples at tt | at most 50 mV | 30.1 mV | tt | | stage1 |
+| comparator_offset_low (project row), 3 sigma of 30 samples at tt | at most 50 mV | 38.1 mV | tt | | stage1 |
+| reset_residue (project row), residue 0.5 ns before phi2 | at most 50 mV | 15.5 mV | ss_hot | 5.8 to 15.5 | stage1 |
+| jump_untrimmed at code 16 (reported) | none | 0.33 % | | 0.28 to 0.33, jump short | stage1 |
+| slope_gain after trim (reported) | none | 2.0020 | | 2.0004 to 2.0020 | stage1 |
+| settling_20msps (stretch) | at most 0.5 mV | 4.95 mV, missed | ss_cold | 0.036 to 4.95 | stage1 |
+| model_jump, sndr, logic and flow rows | | not built | | | signoff/pending |
 
-The trim search of that run chose code 19 at tt and ff_cold and 18 at ss_hot
-and ss_cold. Over the mismatch samples it chose 19, 19, 19, 18, 18 at tt and
-19, 19, 18, 18, 18 at ss_hot. `make trim`, run afterwards on the same
-circuits, recorded the same codes and jump errors. The latch rises 0.11 to 0.20 ns after the
-summing-node switches have opened (convert deck's own measure, every corner).
+The trim search of the stage1 run chose code 19 at tt, ss_hot and ss_cold
+and 20 at ff_cold. Over the mismatch samples it chose 20, 19, 19, 19, 19 at
+tt and 20, 19, 19, 19, 19 at ss_hot. The latch rises 0.11 to 0.20 ns after
+the summing-node switches have opened (convert deck's own measure, every
+corner).
 
-The loop deck holds the summing nodes within 4.2 mV of VCMI and the output
-common mode within 15.5 mV of VCM at every corner before it measures the
-margins. The OTA open-loop bench (benches/ota_open.sp, tt, schematic) gives
-71.7 dB of DC gain, 166 MHz of unity-gain frequency into 1.05 pF, and a total
-Gm of 1.22 mS that is 0.91 of gm2 + (M + N) gm1.
+The drawn core (core run): the OTA covers 3127 um2 with 482.3 fF of
+extracted wiring capacitance, the CMFB 1473 um2 with 207.8 fF. DRC (KLayout
+and Magic) is clean, LVS matches, and the planted layout fault (the X nets
+of the two halves swapped, tests/faults/layout_swap.patch) is caught by LVS.
+The extracted coupling of each output to each summing node is 0.0000 fF
+(layout/coupling.py, under 0.02 fF a side), and the wiring at X is 45.9 fF
+(XP) and 45.7 fF (XN). doc/core.png shows both cells (make plot-core).
+
+The loop deck holds the summing nodes within 1.7 mV of VCMI and the output
+common mode within 6.3 mV of VCM at every corner, with no hold carrying more
+than 0.02 nA, before it measures the margins (core run). The differential
+crossover is 44 to 70 MHz, the gain margin 22.7 to 27.5 dB, and the CM
+crossover 17 to 26 MHz. The settle deck gives an output CM error of 0.9 to
+6.4 mV 20 ns into phi2 and 1.3 to 8.6 mV at 40 ns (stage1 run). The OTA
+open-loop bench (benches/ota_open.sp, `signoff sim` at tt, extracted OTA)
+gives 67.5 dB of DC gain, 158 MHz of unity-gain frequency into 1.05 pF, a Gm
+of 1.14 mS, and 243 uA. The comparator bench (`signoff sim` on commit 16b3426, schematic) gives a
+trip shift from tap kickback of 1.4 to 2.1 mV and resolve times of 0.56 to
+1.09 ns over the four corners. The
+crossings beyond the four corners are in doc/design_notes.rst, section 10,
+and the attempt at the 20 MS/s row in doc/settling_20msps.rst.
 
 ## 3. Set-up
 
@@ -125,14 +147,14 @@ The blocks are one SPICE subcircuit each, and the parents only connect them.
 
 | Block | File | Content |
 |---|---|---|
-| ota | spice/ota.sp | three-path folded cascode, PMOS lvt input pairs, M = N = 2, Cc 356 fF, 240 uA at tt (ota_open bench, schematic) |
-| cmfb | spice/cmfb.sp | switched-capacitor CMFB on M9, preset switch, plates held in power-down |
-| bias | spice/bias.sp | constant-gm core on res_high_po with start-up, cascode legs, VCMI divider |
+| ota | spice/ota.sp, layout/core.py | three-path folded cascode, PMOS lvt input pairs, M = N = 2, Cc 375 fF recomputed from the extracted X node, 243 uA at tt (ota_open bench, extracted); drawn with common-centroid input pairs and dummies, interdigitated unit-finger mirrors, in guard rings |
+| cmfb | spice/cmfb.sp, layout/core.py | switched-capacitor CMFB on M9 with 75 fF sense and switched capacitors, referred to VBC, preset switch, plates held in power-down; drawn with equal capacitor units on both sides |
+| bias | spice/bias.sp | constant-gm core on res_high_po with start-up, cascode legs, VCMI divider, VBC replica of one M9 finger for the CMFB |
 | comparator | spice/comparator.sp | StrongARM with input and threshold pairs, NOR SR latch |
-| ladder | spice/ladder.sp | eight res_high_po segments, 4 pF on each tap, switch at the VREFN end |
+| ladder | spice/ladder.sp | eight res_high_po segments, 0.5 pF on each tap, switch at the VREFN end |
 | caparray | spice/caparray.sp | Cs and Cf of four 125 fF MIM units a side, bridged 5-bit trim, switches |
-| drivers | spice/drivers.sp | inverter chains with complementary outputs, latch gated by the driven phi1e |
-| stage1_ctrl | rtl/stage1_ctrl.sv | slot counter, phases, EN synchroniser, wake count, decision register, trim register |
+| drivers | spice/drivers.sp | inverter chains with complementary outputs, latch gated by the driven phi1e, output reset driver |
+| stage1_ctrl | rtl/stage1_ctrl.sv | slot counter, phases, output reset, EN synchroniser, wake count, decision register, trim register |
 | mdac, subadc, stage1_core | spice/*.sp | parents that connect the leaves |
 | stage1, stage1_awake | spice/stage1.sp | core with the controller RTL in ngspice (d_cosim and Icarus) |
 | stage1_gates | spice/stage1_gates.sp | core with the controller as kit cells, written by tools/gates.py |
@@ -140,9 +162,18 @@ The blocks are one SPICE subcircuit each, and the parents only connect them.
 The trim section adds code x 0.50 fF to Cs through a 25 fF bridge capacitor,
 and a fixed 16 units to Cf, so the residue jump scales as
 (Cs + code LSB) / (Cf + 16 LSB): code 16 gives the design ratio, code 0
--1.6 % and code 31 +1.5 %. Every bench transient except wake, power and power-down starts in slot 0
-of an awake conversion with the CMFB preset on (stage1_awake), so the stage
-converts from its first conversion.
+-1.6 % and code 31 +1.5 %. Every bench transient except wake and power-down
+starts in slot 0 of an awake conversion with the CMFB preset on
+(stage1_awake, and stage1_gates_awake for the power bench), so the stage
+converts from its first conversion. The output reset holds the outputs at
+VCM through the whole phi1 half and opens on the edge that raises phi2.
+
+The OTA and the CMFB are drawn by layout/core.py, a klayout.db script with
+one function for a MOSFET and one for a MIM unit, which `make` runs into
+build/layout. Their schematics carry the nf of the drawing and no estimated
+wire loads; through the layout keys of signoff/stage1.toml every row
+simulates them extracted. signoff/core.toml checks the two cells (DRC, LVS,
+extraction, the planted fault) and runs the loop bench for phase_margin.
 
 Design failures met on the way are in doc/design_notes.rst, and the review of
 the plan, with the run that covers each finding, in doc/design_review.rst.
@@ -185,10 +216,11 @@ given in section 8.
 | spice/ | leaf blocks, parents and top levels |
 | rtl/ | controller and its d_cosim wrapper |
 | benches/ | ngspice decks of the sign-off rows and of the blocks |
-| tools/ | residue figures, trim search, gate netlist writer |
+| tools/ | residue and loop-gain figures, trim search, gate netlist writer |
+| layout/ | drawing script of the OTA and CMFB, coupling figures, picture writer |
 | tests/ | unit tests, RTL test, planted faults |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design notes and design review |
+| doc/ | design notes, design review, 20 MS/s attempts, picture of the drawn core |
 
 ## 8. Continuous integration
 
