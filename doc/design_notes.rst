@@ -242,8 +242,8 @@ from build/layout.
    on the edge that raises phi2. With the reset switches at w = 3 um (nfet)
    and 6 um (pfet) the residue 0.5 ns before phi2 was still 81 mV at ss,
    -40 C: the open-loop OTA drives its slew current into the reset until
-   phi2. At four times the width it is 10 to 15 mV (settle deck, extracted
-   core), and a driver of its own (wn = 5) drives the 150 fF of RSB.
+   phi2. At four times the width it is 5.8 to 15.5 mV over the corners
+   (settle deck, extracted core), and a driver of its own (wn = 5) drives the 150 fF of RSB.
 
 8. Benches
 ----------
@@ -267,7 +267,9 @@ from build/layout.
    The power bench woke the stage from reset and took 366 s at tt. The
    gate-level controller now starts awake in slot 0, as the behavioural one
    does, and the bench averages two whole conversions, one of each decision,
-   from the first phi2; it runs in 88 s and gives 0.81 mW at tt.
+   from the first phi2. It ran in 88 s alone on the machine, before the
+   reference of 2.6, and in 133 s within the sign-off run, which gives
+   0.87 mW at tt.
 
 8.4 Wake after a long sleep
    The wake deck slept 300 ns with CLK running. A third case sleeps 20 us

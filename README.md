@@ -181,33 +181,28 @@ the plan, with the run that covers each finding, in doc/design_review.rst.
 ## 6. Run time
 
 Each bench run is one ngspice process on one core. The times below are wall
-times of the runs of the sign-off run named in section 2, which ran eight at
+times of the runs of the stage1 sign-off run inside the CI run of section 8
+(commit b8455f3, same circuits and figures as section 2), which ran eight at
 a time on an 8-core machine.
 
 | Bench | Runs | Time of one run | Budget of the plan |
 |---|---|---|---|
-| convert (23 conversions) | 4 | 106 to 129 s | 4 min |
-| settle (10 and 20 MS/s) | 8 | 20 to 29 s | 1 min |
-| loop | 4 | 1 to 2 s | 0.5 min |
-| trim (search and check) | 14 | 168 to 264 s | 6 min |
-| wake (both cases in one transient) | 4 | 94 to 104 s | 1.5 min |
-| power (logic as kit cells) | 1 | 366 s | 3 min |
-| pdcurrent | 4 | 33 to 39 s | 1 min |
-| startup | 4 | 2 to 3 s | 0.3 min |
+| convert (23 conversions) | 9 (4 corners, 5 samples) | 79 to 179 s | 4 min |
+| settle (10 and 20 MS/s) | 8 | 21 to 40 s | 1 min |
+| loop | 4 | 12 to 16 s | 0.5 min |
+| trim (search and check) | 14 | 206 to 370 s | 6 min |
+| wake (three cases in one transient) | 4 | 117 to 146 s | 1.5 min |
+| power (logic as kit cells, awake start) | 1 | 86 s | 3 min |
+| pdcurrent | 4 | 39 to 44 s | 1 min |
+| startup | 4 | 1 to 2 s | 0.3 min |
+| offset (comparator offset, mismatch) | 30 | 8 to 12 s | |
 
-One conversion of the whole stage takes 4.6 s at tt in that run (convert,
-106 s for 23 conversions, model loading included), and 3.6 s when
-`make convert` runs alone on the machine (82 s), against 10 s in the plan.
-`make trim` took 10 minutes of wall time and 80 CPU minutes, before its
-nominal tt and ss_hot searches, which the sample runs repeat, were dropped. The
-sign-off run took 78 CPU minutes and 13 minutes of wall time on 8 cores,
-against about 160 CPU minutes in the plan. The power bench is over its
-budget: the controller as 77 kit cells needs short time steps through every
-clock edge of its seven conversions. It can be brought back by starting the
-gate-level controller awake through initial conditions on its flops, as
-stage1_awake does for the RTL, so that only three conversions are simulated.
-CI runs make, the unit and RTL tests and the sign-off run; its wall time is
-given in section 8.
+The wake bench is over its budget of 1.5 minutes by up to a minute: its third
+case sleeps 20 us and wakes with the stage whole, and the first two cases
+share the same transient. Three trim runs (ss_cold, ff_cold and a ss_hot
+sample) are over 6 minutes, by up to 10 s, when eight runs share the
+machine. The stage1 sign-off run took 774 s of wall time, and the core run
+under a minute.
 
 ## 7. Repository
 
@@ -224,12 +219,16 @@ given in section 8.
 
 ## 8. Continuous integration
 
-.ci/run installs pytest, checks that ngspice, Icarus Verilog, Yosys and
-signoff are on the machine, runs `make` and `make test`, and prints
-signoff/pending. Run as CI runs it, in a fresh clone with an empty HOME and
-CI=true on the 8-core machine of section 6, it passed in three runs on the
-last commits, in 658 s, 787 s and 874 s (11 to 15 minutes):
-33 unit tests passed, the RTL test gave 6784 passed and 0 failed, and the
-sign-off run ended SIGNOFF OPEN, with the planted fault caught. On a 2-core
-machine the same run should take about four times as long, about 45 minutes,
-within the 120-minute limit; that was not measured.
+.ci/run installs pytest (and the klayout module where the image has no
+PYTHON_EXE), checks that ngspice, Icarus Verilog, Yosys, Magic, Netgen,
+KLayout and signoff are on the machine, runs `make` and `make test`, and
+prints signoff/pending. `make test` runs the unit tests, the RTL test,
+`signoff run` on signoff/core.toml and signoff/stage1.toml, and the coupling
+figures of the extracted OTA. Run as CI runs it, in a fresh clone of commit
+b8455f3 with an empty HOME and CI=true on the 8-core machine of section 6, it
+passed in 798 s (13.3 minutes), within the 30 minutes that CI aims at: 90
+unit tests passed, the RTL test gave 7300 passed and 0 failed, core ended
+SIGNOFF PASS and stage1 SIGNOFF OPEN, each with its planted fault caught, and
+the coupling of each output to each summing node printed 0.0000 fF. Outside
+the shared workspace the lock check reads N/A (no ../shared/lock), as CI
+never names it; `signoff lock` in the workspace gave LOCK PASS.
