@@ -62,8 +62,11 @@ meas tran edge_high when v(clk)=half rise=last to=$&flip_high
 meas tran edge_low  when v(clk)=half rise=last to=$&flip_low
 meas tran ramp_high find v(ramp) at=$&edge_high
 meas tran ramp_low  find v(ramp) at=$&edge_low
+* the high comparator trips where 0.15 V + ramp meets its threshold, so its
+* error is the ramp; the low one trips where -0.15 V - ramp meets its own,
+* so its error is minus the ramp
 let offset_high_mv = 1e3*ramp_high
-let offset_low_mv = 1e3*ramp_low
+let offset_low_mv = -1e3*ramp_low
 print offset_high_mv offset_low_mv
 .endc
 

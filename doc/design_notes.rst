@@ -112,7 +112,7 @@ from build/layout.
    quarter of its gate area (10.4 um in two fingers a side, most of the Z
    current), and the sense and switched capacitors from 5 to 6 um square
    (75 fF, three times M9's gate load on VCTL). The CM crossover is now 17 to
-   26 MHz, 0.37 to 0.40 of the differential one, with 85 to 90 deg of CM
+   26 MHz, 0.37 to 0.39 of the differential one, with 85 to 90 deg of CM
    margin, on the extracted core.
 
 2.6 CMFB reference
@@ -170,8 +170,14 @@ from build/layout.
 
 4.3 Comparator offset
    The offset deck ramps the input past each threshold with the ladder in
-   place. Over 30 mismatch samples at tt, the 3-sigma trip error is 30.1 mV
-   (high) and 38.1 mV (low), a quarter of the 150 mV redundancy.
+   place. Over 30 mismatch samples at tt, mean -/+ 3 sigma of the trip
+   error spans -38.5 to +30.1 mV (high) and -38.1 to +41.9 mV (low), within
+   a third of the 150 mV redundancy (`signoff sim signoff/stage1.toml offset
+   --corner tt`, schematic). Because the sign-off statistic takes 3 sigma
+   about the mean on the side of the limit, each comparator has a row on
+   each side. The deck first printed the low comparator's error with its
+   sign reversed; the two sides of its distribution are now the right way
+   round.
 
 5. Drivers
 ----------

@@ -151,8 +151,9 @@ extracted from layout/core.py and the other blocks schematic.
        and prints gain, crossover, phase margin and gain margin of both
        loops.
      - tests/test_loopgain.py: the two-pole loop of 73.0 deg, broken where
-       its two sides have unequal impedances, reads within 0.5 deg, with
-       swapped and garbled inputs. Extracted core: phase margin 78.7 to
+       its two sides have unequal impedances, reads within 0.5 deg; a
+       positive loop, loops without one crossover and garbled or missing
+       files fail. Extracted core: phase margin 78.7 to
        87.5 deg, crossover 44 to 70 MHz, gain margin 22.7 to 27.5 dB; CM
        margin 85.5 to 89.6 deg at 17 to 26 MHz.
    * - V2
@@ -187,7 +188,7 @@ extracted from layout/core.py and the other blocks schematic.
        (design notes, 1.6, 1.7, 2.5, 2.6).
      - settle prints the output CM error 20 and 40 ns into phi2: 0.9 to
        6.4 mV and 1.3 to 8.6 mV. settling 0.0035 to 0.024 mV. CM crossover
-       0.37 to 0.40 of the differential one. settling_20msps 0.036 to
+       0.37 to 0.39 of the differential one. settling_20msps 0.036 to
        4.95 mV, missed at ss_hot and ss_cold; one attempt is recorded in
        doc/settling_20msps.rst and the row stands in signoff/pending.
    * - V5

@@ -62,13 +62,18 @@ only the rows of signoff/pending open, and the core run SIGNOFF PASS.
 | powerdown_current at 85 C, supplies and reference pins | at most 2 uA | 0.016 uA | ff_cold | 0.002 to 0.016 | stage1 |
 | bias_startup | at most 200 ns | 141 ns | ss_hot | 104 to 141 | stage1 |
 | convert_mismatch (project row), 5 samples at tt | at most 1 LSB | 0.70 LSB | tt sample 1 | 0.51 to 0.70 | stage1 |
-| comparator_offset_high (project row), 3 sigma of 30 samples at tt | at most 50 mV | 30.1 mV | tt | | stage1 |
-| comparator_offset_low (project row), 3 sigma of 30 samples at tt | at most 50 mV | 38.1 mV | tt | | stage1 |
+| comparator_offset_high and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | -38.5 mV | tt | -38.5 to +30.1 | offset sim |
+| comparator_offset_low and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | +41.9 mV | tt | -38.1 to +41.9 | offset sim |
 | reset_residue (project row), residue 0.5 ns before phi2 | at most 50 mV | 15.5 mV | ss_hot | 5.8 to 15.5 | stage1 |
 | jump_untrimmed at code 16 (reported) | none | 0.33 % | | 0.28 to 0.33, jump short | stage1 |
 | slope_gain after trim (reported) | none | 2.0020 | | 2.0004 to 2.0020 | stage1 |
 | settling_20msps (stretch) | at most 0.5 mV | 4.95 mV, missed | ss_cold | 0.036 to 4.95 | stage1 |
 | model_jump, sndr, logic and flow rows | | not built | | | signoff/pending |
+
+The comparator offset rows (offset sim) come from `signoff sim
+signoff/stage1.toml offset --corner tt` on the same circuits, run after each
+trip error was given a row on each side of its distribution; sign-off takes
+3 sigma about the mean on the side of the limit.
 
 The trim search of the stage1 run chose code 19 at tt, ss_hot and ss_cold
 and 20 at ff_cold. Over the mismatch samples it chose 20, 19, 19, 19, 19 at
@@ -88,7 +93,7 @@ The loop deck holds the summing nodes within 1.7 mV of VCMI and the output
 common mode within 6.3 mV of VCM at every corner, with no hold carrying more
 than 0.02 nA, before it measures the margins (core run). The differential
 crossover is 44 to 70 MHz, the gain margin 22.7 to 27.5 dB, and the CM
-crossover 17 to 26 MHz. The settle deck gives an output CM error of 0.9 to
+crossover 17 to 26 MHz, 0.37 to 0.39 of the differential one. The settle deck gives an output CM error of 0.9 to
 6.4 mV 20 ns into phi2 and 1.3 to 8.6 mV at 40 ns (stage1 run). The OTA
 open-loop bench (benches/ota_open.sp, `signoff sim` at tt, extracted OTA)
 gives 67.5 dB of DC gain, 158 MHz of unity-gain frequency into 1.05 pF, a Gm
