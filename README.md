@@ -187,27 +187,29 @@ the plan, with the run that covers each finding, in doc/design_review.rst.
 
 Each bench run is one ngspice process on one core. The times below are wall
 times of the runs of the stage1 sign-off run inside the CI run of section 8
-(commit b8455f3, same circuits and figures as section 2), which ran eight at
-a time on an 8-core machine.
+(commit f49c4e9, same circuits and figures as section 2), from the creation
+of each run's folder to the end of its log, with eight runs at a time on an
+8-core machine.
 
 | Bench | Runs | Time of one run | Budget of the plan |
 |---|---|---|---|
-| convert (23 conversions) | 9 (4 corners, 5 samples) | 79 to 179 s | 4 min |
-| settle (10 and 20 MS/s) | 8 | 21 to 40 s | 1 min |
-| loop | 4 | 12 to 16 s | 0.5 min |
-| trim (search and check) | 14 | 206 to 370 s | 6 min |
-| wake (three cases in one transient) | 4 | 117 to 146 s | 1.5 min |
-| power (logic as kit cells, awake start) | 1 | 86 s | 3 min |
-| pdcurrent | 4 | 39 to 44 s | 1 min |
+| convert (23 conversions) | 9 (4 corners, 5 samples) | 112 to 157 s | 4 min |
+| settle (10 and 20 MS/s) | 8 | 30 to 41 s | 1 min |
+| loop | 4 | 15 to 20 s | 0.5 min |
+| trim (search and check) | 14 | 181 to 340 s | 6 min |
+| wake (three cases in one transient) | 4 | 165 to 201 s | 1.5 min |
+| power (logic as kit cells, awake start) | 1 | 138 s | 3 min |
+| pdcurrent | 4 | 55 to 59 s | 1 min |
 | startup | 4 | 1 to 2 s | 0.3 min |
-| offset (comparator offset, mismatch) | 30 | 8 to 12 s | |
+| offset (comparator offset, mismatch) | 30 | 10 to 14 s | |
 
-The wake bench is over its budget of 1.5 minutes by up to a minute: its third
-case sleeps 20 us and wakes with the stage whole, and the first two cases
-share the same transient. Three trim runs (ss_cold, ff_cold and a ss_hot
-sample) are over 6 minutes, by up to 10 s, when eight runs share the
-machine. The stage1 sign-off run took 774 s of wall time, and the core run
-under a minute.
+The wake bench is over its budget of 1.5 minutes by up to two minutes: its
+third case sleeps 20 us and wakes the whole stage, in the same transient as
+the first two cases, because the controller's co-simulation cannot be
+restarted within one ngspice run. The sleep itself costs few steps (.tran's
+maximum step of 100 ns); the time goes into the three wakes of about ten
+conversions each. pdcurrent is at its budget. The stage1 sign-off run took
+851 s of wall time, and the core run under a minute.
 
 ## 7. Repository
 
@@ -230,8 +232,8 @@ KLayout and signoff are on the machine, runs `make` and `make test`, and
 prints signoff/pending. `make test` runs the unit tests, the RTL test,
 `signoff run` on signoff/core.toml and signoff/stage1.toml, and the coupling
 figures of the extracted OTA. Run as CI runs it, in a fresh clone of commit
-b8455f3 with an empty HOME and CI=true on the 8-core machine of section 6, it
-passed in 798 s (13.3 minutes), within the 30 minutes that CI aims at: 90
+f49c4e9 with an empty HOME and CI=true on the 8-core machine of section 6, it
+passed in 875 s (14.6 minutes), within the 30 minutes that CI aims at: 90
 unit tests passed, the RTL test gave 7300 passed and 0 failed, core ended
 SIGNOFF PASS and stage1 SIGNOFF OPEN, each with its planted fault caught, and
 the coupling of each output to each summing node printed 0.0000 fF. Outside
