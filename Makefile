@@ -6,12 +6,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CORNERS := tt ss_hot ss_cold ff_cold
 
-.PHONY: all convert trim test unit-test signoff clean
+.PHONY: all convert trim test unit-test signoff plots clean
 
 all: rtl layout
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ===========================================================================
 # Main job at typical
@@ -64,6 +65,12 @@ signoff: rtl layout
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 	$(PYTHON) layout/coupling.py build/signoff/core/netlists/ota.spice
+
+# ===========================================================================
+# Datasheet plots from the last stage1 sign-off run (needs matplotlib)
+# ===========================================================================
+plots:
+	$(PYTHON) doc/plots.py build/signoff/stage1/spec doc
 
 clean:
 	rm -rf build

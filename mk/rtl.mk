@@ -5,7 +5,7 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 PYTHON   ?= python3
 
-.PHONY: rtl rtl-test
+.PHONY: rtl rtl-test logic-test
 
 rtl: build/rtl/stage1_ctrl.vvp build/rtl/stage1_ctrl_awake.vvp spice/stage1_ctrl_gates.sp
 
@@ -28,3 +28,7 @@ build/rtl/tb_stage1_ctrl.vvp: tests/rtl/tb_stage1_ctrl.sv rtl/stage1_ctrl.sv
 
 rtl-test: build/rtl/tb_stage1_ctrl.vvp
 	$(VVP) -n $<
+
+# logic bench and reset test around the model; fails on any failed check
+logic-test:
+	IVERILOG=$(IVERILOG) VVP=$(VVP) $(PYTHON) tools/logic.py --strict

@@ -83,9 +83,7 @@ def parents(folder):
 
 def deck(header, netlist, folder, code, vdd, vddd, temp):
     """One transient of five conversions: a warm-up, then POINTS."""
-    header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
-    header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", header)
-    header = re.sub(r"(?m)^\.param vddd=.*$", f".param vddd={vddd}", header)
+    header = conditions(header, vdd, vddd, temp)
     levels = (WARMUP, *POINTS)
     bits = "\n".join(f".param trim{bit}={(code >> bit) & 1}" for bit in range(5))
     pwl = " ".join(f"{index * 100 + 99.5}n {level} {(index + 1) * 100}n {levels[index + 1]}"
@@ -135,6 +133,22 @@ end
 """
 
 
+def conditions(header, vdd, vddd, temp):
+    """The sign-off header at another supply and temperature."""
+    header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
+    header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", header)
+    return re.sub(r"(?m)^\.param vddd=.*$", f".param vddd={vddd}", header)
+
+
+def environment():
+    """Run folder, header text, netlist path, vdd, vddd and temperature of
+    the sign-off run."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            os.environ["SIGNOFF_NETLIST"], vdd, float(os.environ.get("SIGNOFF_VDDD") or vdd),
+            float(os.environ["SIGNOFF_TEMP"]))
+
+
 def run(text, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
@@ -168,11 +182,7 @@ def simulate(header, netlist, folder, code, vdd, vddd, temp):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+    folder, header, netlist, vdd, vddd, temp = environment()
 
     def error_at(code):
         _, low, high = measure(header, netlist, folder, code, SEARCH_VDD, SEARCH_VDD, SEARCH_TEMP)
