@@ -377,3 +377,68 @@ crossing was added as a row.
    fingers), and the deck failed at every crossing. It now prints figures
    at the ports only: gain, UGF, Gm and its real part at 10 kHz, which is
    negative when the mirror paths subtract.
+
+11. Real-number model and its bench
+-----------------------------------
+
+11.1 Reference droop of the ladder
+   The first model took its reference at the pins equal to the bench's
+   0.6 V. The transistor jump at tt, code 19, was then 0.2 % below the
+   model's, because the ladder (24 kohm) draws 25 uA through the 25 ohm
+   source of each reference pin. The MDAC block run has no ladder, so the
+   model now takes the ladder's resistance from its own run at the corner
+   and divides the bench reference as the pins do. The difference fell to
+   0.0004 % (model bench at tt).
+
+11.2 Parameter file read as a string case
+   Icarus 13 takes a case statement on a string variable with a run-time
+   "VVP ERROR" per line and carries on with the design values, so the first
+   model runs ignored every parameter. The reader is now an if chain, and
+   the bench fails a model run whose output holds "ERROR".
+
+11.3 Selects read on their own edge
+   The model took D from sel_p and sel_n on the rising edge of phi2, the
+   edge on which the controller changes them. Icarus happened to update the
+   selects first. D is now read from the decision register, which settles
+   in phi1.
+
+11.4 Slew rate from the steepest slope
+   The steepest 1 ns of the 0.6 V step holds the kick of the switches as
+   phi2 closes, and the rate read there (0.124 V/ns at ss_cold) brought the
+   model's step in 3 ns early. The transistors ring after slewing, so no
+   rate read off the slope places the end of the step. The bench now takes
+   the rate that brings the model within 5 % of the step when the
+   transistors get there (0.087 V/ns at ss_cold). The model still does not
+   ring: the largest step at ss_cold overshoots by 6 mV near 15 ns on
+   transistors and not in the model (doc/settling.png), and both are within
+   0.02 mV of final at 40 ns.
+
+12. Noise
+---------
+
+12.1 Amplify-phase noise three times the plan
+   .noise of the MDAC frozen in phi2, taken across the stage 2 capacitors,
+   gives 463 to 590 uV rms at the output, 231 to 295 uV at the input,
+   against 95 uV in the plan (noise bench, extracted core). A breakdown by
+   device at tt puts 95 % of it in the OTA. The M3 diodes alone give 65 % of
+   the output noise power, then M1, M4 and M5. The mirror paths copy the
+   diode's noise current to the outputs with the gain M + N that they give
+   the signal, and M3 runs at a higher gm than M1 by design (R2), so it adds
+   more input-referred noise than the input pair. About a third of the
+   power is flicker noise of the l = 0.5 um nfet mirrors, integrated from
+   1 kHz. The plan's budget counted the OTA as a plain folded cascode. The
+   SNDR stretch row is met at tt with this noise (section 8 of the
+   datasheet). The figure stands in signoff/pending against the plan's
+   budget; a longer M3 and mirror devices would lower the flicker part at
+   the cost of the X pole.
+
+13. Controller flow
+-------------------
+
+13.1 Comparator budget at 20 MS/s
+   At 2.5 ns a slot, the comparator outputs reach the decision register
+   2.5 ns after the latch edge at the slow corner (latch driver and resolve
+   time), which is the whole slot. The routed controller then has -1.88 ns
+   of setup slack on cmp_hi to dout[0] at 400 MHz (flow bench), while it
+   closes with 0.50 ns at 200 MHz. A 20 MS/s stage would give the
+   comparators two slots.

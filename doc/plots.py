@@ -125,13 +125,14 @@ def search_lines(text, prefix):
 
 def trim_curve(runs, output):
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
+    # the search runs at 27 C and 1.8 V, so ss_hot and ss_cold search alike
+    for corner, label in (("tt", "tt"), ("ss_cold", "ss"), ("ff_cold", "ff")):
         transistors = search_lines((runs / "trim" / corner / "command.log").read_text(), "search ")
         modelled = search_lines((runs / "model" / corner / "command.log").read_text(), "model search ")
         codes = sorted(modelled)
         line, = axes.plot(codes, [modelled[code] for code in codes], "--", linewidth=0.8)
         axes.plot(sorted(transistors), [transistors[code] for code in sorted(transistors)], "o",
-                  color=line.get_color(), label=f"{corner}: transistors (o), model (--)")
+                  color=line.get_color(), label=f"{label}: transistors (o), model (--)")
     axes.axhline(0, color="grey", linewidth=0.8)
     axes.set_xlabel("trim code")
     axes.set_ylabel("jump error at 27 C, 1.8 V (%)")

@@ -287,6 +287,15 @@ def test_slew_rate_averages_both_signs_in_both_orders():
     assert model.slew_rate(steps[::-1], TAU, DELAY) == pytest.approx(0.125, rel=0.03)
 
 
+@pytest.mark.parametrize("final", [0.6, -0.6])
+def test_slew_rate_of_a_step_that_does_not_slew(final):
+    # settling as fast as the small steps: the smallest rate with no slewing
+    linear = exponential(final)
+    assert model.slew_rate([linear], TAU, DELAY) == pytest.approx(0.6 / TAU, rel=1e-9)
+    assert model.slew_rate([linear, model_step(final, 0.10)], TAU, DELAY) == \
+        pytest.approx((0.6 / TAU + 0.10) / 2, rel=0.03)
+
+
 def test_slew_rate_refuses_a_step_that_never_settles():
     stuck = (TIMES, [0.6] * len(TIMES), [0.0] * len(TIMES), 0.6)
     with pytest.raises(model.ModelFailed):

@@ -344,12 +344,21 @@ def slew_rate(steps, tau, delay, share=0.05):
 
         def reached(rate):
             linear = rate * tau
-            if size <= linear:
+            if rate == math.inf or size <= linear:
                 return delay + tau * math.log(1 / share)
             return delay + (size - linear) / rate + tau * math.log(linear / (share * size))
 
+        # a step that gets there as fast as linear settling does not slew, and
+        # one much faster contradicts the time constant of the small steps
+        linear = reached(math.inf)
+        if target <= linear:
+            if target < delay + 0.5 * (linear - delay):
+                raise ModelFailed(f"a large step comes within {share:.0%} at {target:.2f} ns, "
+                                  f"faster than linear settling ({linear:.2f} ns)")
+            rates.append(size / tau)
+            continue
         low, high = 1e-3, 10.0
-        if not reached(high) < target < reached(low):
+        if not target < reached(low):
             raise ModelFailed(f"no slew rate reaches {share:.0%} of a large step at {target:.2f} ns")
         for _ in range(60):
             middle = math.sqrt(low * high)
