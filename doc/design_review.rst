@@ -53,7 +53,9 @@ benches, the rest from the sign-off run that section 2 of the README names.
      - serious
      - EN low clears the synchroniser, counters, READY and DVALID at once;
        release takes two edges.
-     - RTL test tests/rtl/tb_stage1_ctrl.sv (make rtl-test), both cases.
+     - RTL test tests/rtl/tb_stage1_ctrl.sv (make rtl-test), both cases;
+       the logic bench around the model (logic.failures 0), which also drops
+       EN in phi1 and in phi2.
    * - R5
      - The ladder draws 37.5 uA from the reference pins in sleep, which a
        bench summing only VDDA and VDDD does not see.
@@ -82,7 +84,9 @@ benches, the rest from the sign-off run that section 2 of the README names.
      - serious
      - The model takes A, Cs_eff(code) / Cf and the injection step from
        block runs at the same corner and code.
-     - model.jump_diff_pct; the model is not built yet (signoff/pending).
+     - model.jump_diff_pct at every corner, 0.0001 to 0.0018 % against 0.03 %
+       (model bench of the stage1 run, extracted core). The ratio step per
+       code is 0.0954 % (ff) to 0.1020 % (ss).
    * - R9
      - Five sign decisions leave up to a whole LSB, and the last decision
        resolves 0.2 mV, finer than the default reltol.
@@ -205,15 +209,20 @@ extracted from layout/core.py and the other blocks schematic.
        adds to Cf, 0.05 fF moving the jump by 0.01 %.
      - serious
      - The drawing keeps the summing nodes away from the outputs; the model
-       is to take Cs_eff / Cf from the extracted MDAC (next part).
+       takes Cs_eff / Cf from the extracted MDAC at the corner and code.
      - layout/coupling.py on the extracted OTA, run by make test, fails at
        0.02 fF: 0.0000 fF on all four output to summing-node pairs.
-       model.jump_diff_pct comes with the model (signoff/pending).
+       model.jump_diff_pct, 0.0001 to 0.0018 % (model bench of the stage1 run),
+       with r, beta and Vinj from the extracted MDAC at the corner and code.
    * - V7
      - The model row's budget had no share for incomplete settling.
      - serious
-     - The model takes its step response from the extracted MDAC.
-     - Comes with the model (signoff/pending).
+     - The model takes its step response (delay, time constant, slew rate,
+       CM dip and its coupling to the residue) from step runs of the MDAC
+       with the extracted cells at the corner and code.
+     - model.jump_diff_pct at every corner, 0.0001 to 0.0018 % (model bench of
+       the stage1 run); doc/settling.png compares the largest step at
+       ss_cold.
    * - V8
      - 8 pF of MIM on the comparator taps held the trip points within
        0.25 mV against 150 mV of redundancy; the power bench was over its

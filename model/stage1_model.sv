@@ -19,8 +19,8 @@ module stage1_model (
   // ---------------------------------------------------------------------------
   // Parameters
   // ---------------------------------------------------------------------------
-  // Design values of the plan. The model bench replaces every one of them
-  // with a figure from block runs at the corner (+model_params=FILE).
+  // Design values of the plan. The model bench replaces those that its block
+  // runs measure with their figures at the corner (+model_params=FILE).
   localparam int LEVELS = 8;
 
   real vref_source    = 0.6;     // bench reference, V
@@ -276,8 +276,9 @@ module stage1_model (
   // ---------------------------------------------------------------------------
   // Residue
   // ---------------------------------------------------------------------------
-  // reset holds the outputs at VCM in phi1; in phi2 the residue settles from
-  // there. An unbiased OTA leaves the outputs where the reset put them.
+  // reset holds the outputs at VCM in phi1 and in power-down; in phi2 the
+  // residue settles from there. An unbiased OTA leaves the outputs where the
+  // reset put them.
   // D is read from the decision register, which settles in phi1; the
   // selects change on the very edge that raises phi2.
   realtime phi2_rose   = 0.0;
@@ -299,12 +300,9 @@ module stage1_model (
     real elapsed;
     #0.1;
     elapsed = $realtime - phi2_rose;
-    if (pd) begin
+    if (pd || reset) begin
       vres      = 0.0;
-      vcm_error = -0.85;
-    end else if (reset) begin
-      vres      = 0.0;
-      vcm_error = cm_final + cm_stored;
+      vcm_error = 0.0;
     end else if (phi2 && biased()) begin
       vcm_error = cm_final + cm_stored + cm_tail(final_value, elapsed);
       vres      = final_value - settling_error(final_value, elapsed)

@@ -20,12 +20,9 @@ import residue  # noqa: E402
 import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-VREF = 0.6
 SOURCE_OHM = 25.0
 TCLK = 5.0
 CONVERSION = 20 * TCLK
-PHI2_START = 10 * TCLK
-JUDGE = 18 * TCLK
 HOLD = 100.0
 
 

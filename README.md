@@ -36,17 +36,25 @@ section III.B.
 
 ## 2. Results
 
-The figures below come from one run of `signoff run signoff/stage1.toml`
-and one of `signoff run signoff/core.toml`, both on 2026-12-25 on the
-circuits of commit 16b3426, at the corners tt (1.8 V, 27 C), ss_hot (1.71 V,
-85 C, res and cap high), ss_cold (1.71 V, -40 C, res and cap high) and
-ff_cold (1.89 V, -40 C, res and cap low). In both runs the OTA and the CMFB
-are the cells drawn by layout/core.py and extracted by signoff (capacitance
-only); every other block is its schematic netlist (hand-written SPICE, kit
-devices, junction areas, estimated wire loads). signoff's table says "met on
-the schematic" for these rows because the stage is not extracted whole. The
-real-number model does not exist yet. The stage1 run ended SIGNOFF OPEN, with
-only the rows of signoff/pending open, and the core run SIGNOFF PASS.
+The datasheet, doc/datasheet.rst, holds the ports, the electrical
+characteristics over the corners, timing, power-down and wake-up, the trim
+procedure and codes, the three-path OTA against a plain folded cascode, the
+real-number model with its parameters and agreement, the layout, the
+controller's flow results and what is not met, with its plots.
+
+The figures below come from the CI run of commit cd6e95c (section 8): one
+`signoff run signoff/stage1.toml` and one `signoff run signoff/core.toml`,
+at the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high),
+ss_cold (1.71 V, -40 C, res and cap high) and ff_cold (1.89 V, -40 C, res
+and cap low). In both runs the OTA and the CMFB are the cells drawn by
+layout/core.py and extracted by signoff (capacitance only); every other
+block is its schematic netlist (hand-written SPICE, kit devices, junction
+areas, estimated wire loads). signoff's table says "met on the schematic"
+for these rows because the stage is not extracted whole. The model rows come
+from the real-number model with parameters from extracted block runs, and
+the logic and flow rows from Icarus and OpenROAD. Both runs ended SIGNOFF
+PASS; signoff/pending lists the stretch row and the plan targets still
+missed.
 
 | Row | Limit | Worst | Where | Range over corners | Run |
 |---|---|---|---|---|---|
@@ -61,19 +69,30 @@ only the rows of signoff/pending open, and the core run SIGNOFF PASS.
 | power at 10 MS/s, logic as kit cells | at most 3.6 mW | 0.87 mW | tt | | stage1 |
 | powerdown_current at 85 C, supplies and reference pins | at most 2 uA | 0.016 uA | ff_cold | 0.002 to 0.016 | stage1 |
 | bias_startup | at most 200 ns | 141 ns | ss_hot | 104 to 141 | stage1 |
+| model_jump, threshold jump of the model against the transistors (model) | at most 0.03 % | 0.0018 % | ss_hot | 0.0001 to 0.0018 | stage1 |
+| logic_bench, failed checks of the controller bench around the model | 0 | 0 | | | stage1 |
+| logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | | stage1 |
+| flow_routing, detailed-route violations of the controller | 0 | 0 | | | stage1 |
+| flow_setup, worst of slow and fast with 5 % derate, 200 MHz | at least 0 ns | 0.50 ns | | | stage1 |
+| flow_hold, worst of slow and fast with 5 % derate | at least 0 ns | 0.137 ns | | | stage1 |
 | convert_mismatch (project row), 5 samples at tt | at most 1 LSB | 0.70 LSB | tt sample 1 | 0.51 to 0.70 | stage1 |
-| comparator_offset_high and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | -38.5 mV | tt | -38.5 to +30.1 | offset sim |
-| comparator_offset_low and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | +41.9 mV | tt | -38.1 to +41.9 | offset sim |
-| reset_residue (project row), residue 0.5 ns before phi2 | at most 50 mV | 15.5 mV | ss_hot | 5.8 to 15.5 | stage1 |
+| comparator_offset_high and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | -38.5 mV | tt | -38.5 to +30.1 | stage1 |
+| comparator_offset_low and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | +41.9 mV | tt | -38.1 to +41.9 | stage1 |
+| reset_residue (project row), residue 0.5 ns before phi2 | at most 50 mV | 15.5 mV | ss_hot | 5.95 to 15.5 | stage1 |
 | jump_untrimmed at code 16 (reported) | none | 0.33 % | | 0.28 to 0.33, jump short | stage1 |
 | slope_gain after trim (reported) | none | 2.0020 | | 2.0004 to 2.0020 | stage1 |
 | settling_20msps (stretch) | at most 0.5 mV | 4.95 mV, missed | ss_cold | 0.036 to 4.95 | stage1 |
-| model_jump, sndr, logic and flow rows | | not built | | | signoff/pending |
+| sndr at -1 dBFS near Nyquist, ideal 9-bit back end, noise from .noise (stretch, model) | at least 58 dB | 58.18 dB | tt | 58.18 to 59.04 | stage1 |
 
-The comparator offset rows (offset sim) come from `signoff sim
-signoff/stage1.toml offset --corner tt` on the same circuits, run after each
-trip error was given a row on each side of its distribution; sign-off takes
-3 sigma about the mean on the side of the limit.
+The setup slack at 400 MHz (20 MS/s), reported by the flow bench and gating
+nothing, is -1.88 ns. The planted faults of the stage1 run are all caught:
+the bias start device left out (bias_startup), READY one amplify phase early
+(logic_bench) and two of the four units of the constant-gm core left out
+(settling; 4.90 mV at ss_cold in a settle run of a patched copy), which also
+moves the model's slew rate, time constant and gain.
+
+The comparator offset rows have a row on each side of the distribution,
+because sign-off takes 3 sigma about the mean on the side of the limit.
 
 The trim search of the stage1 run chose code 19 at tt, ss_hot and ss_cold
 and 20 at ff_cold. Over the mismatch samples it chose 20, 19, 19, 19, 19 at
@@ -115,15 +134,20 @@ make test     # unit tests, RTL test, then signoff run on each configuration in 
 `make convert` runs the main job at the typical corner and prints the
 decision and residue of each input, and `make trim` runs the production trim
 at 27 C and 1.8 V for every process corner and mismatch sample and records
-the codes in build/trim/codes.txt.
+the codes in build/trim/codes.txt. `make logic-test` runs the controller's
+logic bench and reset test around the model in Icarus, `make flow` takes
+the controller through the OpenROAD flow into build/flow, and `make plots`
+writes the datasheet's plots from the last stage1 sign-off run (it needs
+matplotlib, which CI does not install).
 
 The sign-off tool `signoff` is required. It is installed on the project's
 machines and is not part of this repository. It runs the benches at the
 corners of signoff/stage1.limits.toml and judges each figure against its
 limit. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending,
-which CI prints. The tools it calls (ngspice 45, Icarus Verilog, Yosys) come
-with the machine image, and .ci/run installs the Python and Debian packages.
+which CI prints. The tools it calls (ngspice 45, Icarus Verilog, Yosys,
+OpenROAD with the flow scripts in FLOW_HOME) come with the machine image,
+and .ci/run installs the Python and Debian packages.
 
 ## 4. Ports
 
@@ -163,6 +187,7 @@ The blocks are one SPICE subcircuit each, and the parents only connect them.
 | mdac, subadc, stage1_core | spice/*.sp | parents that connect the leaves |
 | stage1, stage1_awake | spice/stage1.sp | core with the controller RTL in ngspice (d_cosim and Icarus) |
 | stage1_gates | spice/stage1_gates.sp | core with the controller as kit cells, written by tools/gates.py |
+| stage1_model | model/stage1_model.sv | real-number model of the stage around the controller RTL, parameters read from a file |
 
 The trim section adds code x 0.50 fF to Cs through a 25 fF bridge capacitor,
 and a fixed 16 units to Cf, so the residue jump scales as
@@ -180,36 +205,55 @@ wire loads; through the layout keys of signoff/stage1.toml every row
 simulates them extracted. signoff/core.toml checks the two cells (DRC, LVS,
 extraction, the planted fault) and runs the loop bench for phase_margin.
 
+The real-number model (model/stage1_model.sv) runs in Icarus around the
+controller RTL. The model bench (tools/model.py) takes its parameters from
+block runs of the MDAC with the extracted OTA and CMFB at each corner, finds
+the trim code on the model, and compares its threshold jumps with the
+transistor trim deck at that code. The sndr bench (tools/sndr.py) converts a
+sine on the model with the noise estimated from .noise (benches/noise.sp and
+the sampling switches). The logic bench (tests/rtl/tb_stage1_logic.sv) and
+the reset test (tests/rtl/tb_stage1_reset.sv) run through tools/logic.py,
+and flow/run.sh takes the controller through the stock OpenROAD flow for
+flow/flow.py. benches/ota_folded.sp is a plain folded cascode of the OTA's
+current, used only by the three_path bench for the datasheet's comparison.
+
 Design failures met on the way are in doc/design_notes.rst, and the review of
 the plan, with the run that covers each finding, in doc/design_review.rst.
 
 ## 6. Run time
 
-Each bench run is one ngspice process on one core. The times below are wall
-times of the runs of the stage1 sign-off run inside the CI run of section 8
-(commit f49c4e9, same circuits and figures as section 2), from the creation
-of each run's folder to the end of its log, with eight runs at a time on an
-8-core machine.
+Each bench run is one ngspice process on one core, and a command bench runs
+its simulations one after another. The times below are wall times of the
+runs of the stage1 sign-off run inside the CI run of section 8 (commit
+cd6e95c), from the creation of each run's folder to the end of its log, with
+eight runs at a time on an 8-core machine.
 
 | Bench | Runs | Time of one run | Budget of the plan |
 |---|---|---|---|
-| convert (23 conversions) | 9 (4 corners, 5 samples) | 112 to 157 s | 4 min |
-| settle (10 and 20 MS/s) | 8 | 30 to 41 s | 1 min |
-| loop | 4 | 15 to 20 s | 0.5 min |
-| trim (search and check) | 14 | 181 to 340 s | 6 min |
-| wake (three cases in one transient) | 4 | 165 to 201 s | 1.5 min |
-| power (logic as kit cells, awake start) | 1 | 138 s | 3 min |
-| pdcurrent | 4 | 55 to 59 s | 1 min |
-| startup | 4 | 1 to 2 s | 0.3 min |
-| offset (comparator offset, mismatch) | 30 | 10 to 14 s | |
+| convert (23 conversions) | 9 (4 corners, 5 samples) | 103 to 144 s | 4 min |
+| settle (10 and 20 MS/s) | 8 | 27 to 34 s | 1 min |
+| loop | 4 | 12 to 15 s | 0.5 min |
+| trim (search and check) | 14 | 208 to 354 s | 6 min |
+| wake (three cases in one transient) | 4 | 195 to 213 s | 1.5 min |
+| power (logic as kit cells, awake start) | 1 | 125 s | 3 min |
+| pdcurrent | 4 | 61 to 63 s | 1 min |
+| startup | 4 | 2 s | 0.3 min |
+| offset (comparator offset, mismatch) | 30 | 10 to 13 s | |
+| model (two block runs, bias and ladder, model search, trim deck) | 4 | 244 to 254 s | 3 min |
+| sndr (as model, plus two .noise runs and two model conversions) | 4 | 251 to 263 s | 1 min |
+| logic (logic bench and reset test in Icarus) | 1 | under 2 s | 4 min with flow |
+| flow (OpenROAD, then timing at 200 and 400 MHz) | 1 | 67 s | 4 min with logic |
 
 The wake bench is over its budget of 1.5 minutes by up to two minutes: its
 third case sleeps 20 us and wakes the whole stage, in the same transient as
 the first two cases, because the controller's co-simulation cannot be
-restarted within one ngspice run. The sleep itself costs few steps (.tran's
-maximum step of 100 ns); the time goes into the three wakes of about ten
-conversions each. pdcurrent is at its budget. The stage1 sign-off run took
-851 s of wall time, and the core run under a minute.
+restarted within one ngspice run. The model bench is over its 3 minutes by
+about one minute, because the trim code is searched on the model, which needs
+its own block run at 27 C and 1.8 V before the block run at the corner. The
+sndr bench repeats the model bench's two block runs, because benches share
+no results, and is over its budget of 1 minute by more than three. The
+stage1 sign-off run took 1159 s for its rows and 45 s for its planted faults,
+and the core run under a minute.
 
 ## 7. Repository
 
@@ -217,25 +261,27 @@ conversions each. pdcurrent is at its budget. The stage1 sign-off run took
 |---|---|
 | spice/ | leaf blocks, parents and top levels |
 | rtl/ | controller and its d_cosim wrapper |
-| benches/ | ngspice decks of the sign-off rows and of the blocks |
-| tools/ | residue and loop-gain figures, trim search, gate netlist writer |
+| benches/ | ngspice decks of the sign-off rows and of the blocks, the noise deck, the three-path comparison and its plain folded cascode |
+| model/ | real-number model and its two drivers (trim points, sine) |
+| tools/ | residue and loop-gain figures, trim search, model and SNDR benches, logic bench runner, gate netlist writer |
+| flow/ | OpenROAD flow script, design configuration, constraints and timing script of the controller, and its command bench |
 | layout/ | drawing script of the OTA and CMFB, coupling figures, picture writer |
-| tests/ | unit tests, RTL test, planted faults |
+| tests/ | unit tests, RTL test, logic bench and reset test, planted faults |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design notes, design review, 20 MS/s attempts, picture of the drawn core |
+| doc/ | datasheet with its plots and their script, design notes, design review, 20 MS/s attempts |
 
 ## 8. Continuous integration
 
-.ci/run installs pytest (and the klayout module where the image has no
-PYTHON_EXE), checks that ngspice, Icarus Verilog, Yosys, Magic, Netgen,
-KLayout and signoff are on the machine, runs `make` and `make test`, and
-prints signoff/pending. `make test` runs the unit tests, the RTL test,
-`signoff run` on signoff/core.toml and signoff/stage1.toml, and the coupling
-figures of the extracted OTA. Run as CI runs it, in a fresh clone of commit
-f49c4e9 with an empty HOME and CI=true on the 8-core machine of section 6, it
-passed in 875 s (14.6 minutes), within the 30 minutes that CI aims at: 90
-unit tests passed, the RTL test gave 7300 passed and 0 failed, core ended
-SIGNOFF PASS and stage1 SIGNOFF OPEN, each with its planted fault caught, and
-the coupling of each output to each summing node printed 0.0000 fF. Outside
-the shared workspace the lock check reads N/A (no ../shared/lock), as CI
-never names it; `signoff lock` in the workspace gave LOCK PASS.
+.ci/run installs pytest and numpy (and the klayout module where the image
+has no PYTHON_EXE), checks that ngspice, Icarus Verilog, Yosys, OpenROAD,
+Magic, Netgen, KLayout and signoff are on the machine, runs `make` and `make
+test`, and prints signoff/pending. `make test` runs the unit tests, the RTL
+test, `signoff run` on signoff/core.toml and signoff/stage1.toml, and the
+coupling figures of the extracted OTA. Run as CI runs it, in a fresh clone
+of commit cd6e95c with an empty HOME and CI=true on the 8-core machine of
+section 6, it passed in 1226 s (20.4 minutes), within the 30 minutes that CI
+aims at: 244 unit tests passed, the RTL test gave 7300 passed and 0 failed,
+core and stage1 both ended SIGNOFF PASS, each with its planted faults
+caught, and the coupling of each output to each summing node printed
+0.0000 fF. CI never names the shared workspace; the clone lay beside it, so
+the lock check of both runs read PASS.
