@@ -48,8 +48,10 @@ other block as its schematic (kit devices, junction areas, estimated wire
 loads); "schematic" means every block as its schematic; "model" means the
 real-number model of section 8 with parameters from extracted block runs.
 The stage1 run is `signoff run signoff/stage1.toml` in the CI run of commit
-cd6e95c (a fresh clone, `.ci/run`), and the core run `signoff run
-signoff/core.toml` in the same CI run.
+0225b6e (a fresh clone, `.ci/run`), and the core run `signoff run
+signoff/core.toml` in the same CI run. The plots are written from the stage1
+run's folders by doc/plots.py (`make plots`), and the picture of the drawn
+core by layout/plot.py.
 
 2. Ports
 ========
@@ -335,7 +337,7 @@ each phase is high.
      - summing nodes at VCMI; its fall fixes the sampled charge
    * - latch
      - 8
-     - comparators decide, gated by the driven phi1e so they latch after sampling
+     - comparators decide, gated by the driven phi1e, after sampling
    * - reset
      - 0 to 9
      - outputs held at VCM, falls on the edge that raises phi2
@@ -530,12 +532,12 @@ figures are of the extracted OTA, the folded cascode's of its schematic.
      - 249
      - 242
 
-At the same current the mirror paths add 9.1 to 10.9 dB of DC gain and
-raise the unity-gain frequency into the load 2.0 to 2.2 times, at a cost of
-16 to 19 degrees of open-loop phase margin. The currents were matched at tt and drift
-by up to 3.9 % at the other corners, because the reference's sink mirror
-tracks the corner differently from the OTA's mirrors. In the stage's own
-feedback loop (beta about 0.39) the three-path OTA keeps 78.7 to 87.5
+At the same current the mirror paths add 9.1 to 10.9 dB of DC gain and raise
+the unity-gain frequency into the load 2.0 to 2.2 times, at a cost of 16 to
+19 degrees of open-loop phase margin. The currents were matched at tt and
+drift by up to 3.9 % at the other corners, because the reference's sink
+mirror tracks the corner differently from the OTA's mirrors. In the stage's
+own feedback loop (beta about 0.39) the three-path OTA keeps 78.7 to 87.5
 degrees of phase margin (section 3.2).
 
 The gain comes at a price in noise, because the mirror paths copy the
@@ -719,6 +721,10 @@ The parameters below come from the model bench of the stage1 run
      - 26.8
      - 20.4
 
+A at tt, 2417 to 2437 over residues of 0.1 to 0.2 V (67.7 dB), lies within
+3 % of the OTA open-loop bench's 67.5 dB between -0.3 and +0.3 V (ota_open,
+`signoff sim` at tt, extracted OTA), which takes the gain without the array.
+
 At tt the 0.6 V step reaches 5 % of its final value as fast as linear
 settling with tau does, so the slew rate given is the smallest that does not
 slew (0.6 V / tau, averaged with the other sign).
@@ -790,8 +796,8 @@ residue. The input is rebuilt as (D Vref + Q(Vres)) / 2. The noise is an
 estimate from .noise, since ngspice has no periodic noise analysis and its
 devices are silent in transient: the noise across Cs in phi1, which the
 top-plate switch samples, and the noise bench's amplify-phase noise referred
-to the input. Their sum is drawn as one seeded normal sample at each
-sampling instant. The later stages' own noise is not counted.
+to the input. Their root-sum-square is drawn as one seeded normal sample at
+each sampling instant. The later stages' own noise is not counted.
 
 .. list-table::
    :header-rows: 1
@@ -847,7 +853,7 @@ The OTA and the CMFB are drawn by layout/core.py, a short klayout.db script,
 and extracted by signoff with capacitance only. The other blocks are
 schematics with junction areas and estimated wire loads. The figures below
 come from the core run (`signoff run signoff/core.toml`, the CI run of
-commit cd6e95c) and from layout/coupling.py on its extracted OTA.
+commit 0225b6e) and from layout/coupling.py on its extracted OTA.
 
 .. list-table::
    :header-rows: 1

@@ -42,7 +42,7 @@ procedure and codes, the three-path OTA against a plain folded cascode, the
 real-number model with its parameters and agreement, the layout, the
 controller's flow results and what is not met, with its plots.
 
-The figures below come from the CI run of commit cd6e95c (section 8): one
+The figures below come from the CI run of commit 0225b6e (section 8): one
 `signoff run signoff/stage1.toml` and one `signoff run signoff/core.toml`,
 at the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high),
 ss_cold (1.71 V, -40 C, res and cap high) and ff_cold (1.89 V, -40 C, res
@@ -225,35 +225,35 @@ the plan, with the run that covers each finding, in doc/design_review.rst.
 Each bench run is one ngspice process on one core, and a command bench runs
 its simulations one after another. The times below are wall times of the
 runs of the stage1 sign-off run inside the CI run of section 8 (commit
-cd6e95c), from the creation of each run's folder to the end of its log, with
+0225b6e), from the creation of each run's folder to the end of its log, with
 eight runs at a time on an 8-core machine.
 
 | Bench | Runs | Time of one run | Budget of the plan |
 |---|---|---|---|
-| convert (23 conversions) | 9 (4 corners, 5 samples) | 103 to 144 s | 4 min |
-| settle (10 and 20 MS/s) | 8 | 27 to 34 s | 1 min |
-| loop | 4 | 12 to 15 s | 0.5 min |
-| trim (search and check) | 14 | 208 to 354 s | 6 min |
-| wake (three cases in one transient) | 4 | 195 to 213 s | 1.5 min |
-| power (logic as kit cells, awake start) | 1 | 125 s | 3 min |
-| pdcurrent | 4 | 61 to 63 s | 1 min |
+| convert (23 conversions) | 9 (4 corners, 5 samples) | 78 to 117 s | 4 min |
+| settle (10 and 20 MS/s) | 8 | 26 to 34 s | 1 min |
+| loop | 4 | 11 to 15 s | 0.5 min |
+| trim (search and check) | 14 | 193 to 299 s | 6 min |
+| wake (three cases in one transient) | 4 | 150 to 165 s | 1.5 min |
+| power (logic as kit cells, awake start) | 1 | 99 s | 3 min |
+| pdcurrent | 4 | 57 to 61 s | 1 min |
 | startup | 4 | 2 s | 0.3 min |
-| offset (comparator offset, mismatch) | 30 | 10 to 13 s | |
-| model (two block runs, bias and ladder, model search, trim deck) | 4 | 244 to 254 s | 3 min |
-| sndr (as model, plus two .noise runs and two model conversions) | 4 | 251 to 263 s | 1 min |
+| offset (comparator offset, mismatch) | 30 | 9 to 11 s | |
+| model (two block runs, bias and ladder, model search, trim deck) | 4 | 221 to 236 s | 3 min |
+| sndr (as model, plus two .noise runs and two model conversions) | 4 | 212 to 224 s | 1 min |
 | logic (logic bench and reset test in Icarus) | 1 | under 2 s | 4 min with flow |
-| flow (OpenROAD, then timing at 200 and 400 MHz) | 1 | 67 s | 4 min with logic |
+| flow (OpenROAD, then timing at 200 and 400 MHz) | 1 | 64 s | 4 min with logic |
 
-The wake bench is over its budget of 1.5 minutes by up to two minutes: its
+The wake bench is over its budget of 1.5 minutes by up to 75 s: its
 third case sleeps 20 us and wakes the whole stage, in the same transient as
 the first two cases, because the controller's co-simulation cannot be
 restarted within one ngspice run. The model bench is over its 3 minutes by
-about one minute, because the trim code is searched on the model, which needs
-its own block run at 27 C and 1.8 V before the block run at the corner. The
-sndr bench repeats the model bench's two block runs, because benches share
-no results, and is over its budget of 1 minute by more than three. The
-stage1 sign-off run took 1159 s for its rows and 45 s for its planted faults,
-and the core run under a minute.
+up to 56 s, because the trim code is searched on the model, which needs its
+own block run at 27 C and 1.8 V before the block run at the corner. The sndr
+bench repeats the model bench's two block runs, because benches share no
+results, and is over its budget of 1 minute by nearly three. The stage1
+sign-off run took 976 s for its rows and 43 s for its planted faults, and
+the core run under a minute.
 
 ## 7. Repository
 
@@ -278,8 +278,8 @@ Magic, Netgen, KLayout and signoff are on the machine, runs `make` and `make
 test`, and prints signoff/pending. `make test` runs the unit tests, the RTL
 test, `signoff run` on signoff/core.toml and signoff/stage1.toml, and the
 coupling figures of the extracted OTA. Run as CI runs it, in a fresh clone
-of commit cd6e95c with an empty HOME and CI=true on the 8-core machine of
-section 6, it passed in 1226 s (20.4 minutes), within the 30 minutes that CI
+of commit 0225b6e with an empty HOME and CI=true on the 8-core machine of
+section 6, it passed in 1040 s (17.3 minutes), within the 30 minutes that CI
 aims at: 244 unit tests passed, the RTL test gave 7300 passed and 0 failed,
 core and stage1 both ended SIGNOFF PASS, each with its planted faults
 caught, and the coupling of each output to each summing node printed
