@@ -424,8 +424,9 @@ each code step moves the jump by the LSB in the table below.
 
 `make trim` runs the trim bench at 27 C and 1.8 V for every process corner
 and mismatch sample and writes the codes to build/trim/codes.txt. The codes
-below are those of the trim bench in the stage1 run; ss_hot and ss_cold
-share the ss process and therefore search alike. The LSB is the model bench's
+below are those of the trim bench in the stage1 run, and `make trim` on
+commit df66dca (same circuits) wrote the same codes and errors. ss_hot and
+ss_cold share the ss process and therefore search alike. The LSB is the model bench's
 ratio step at each corner (extracted core, 27 C, 1.8 V).
 
 .. list-table::
