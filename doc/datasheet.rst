@@ -319,7 +319,7 @@ schematic", because the stage is not extracted whole).
 
 A conversion is 20 slots of CLK, ten for the sample phase and ten for the
 amplify phase. The controller registers every phase on the rising edge of
-CLK, and the drivers add about 0.3 ns. The table gives the slots in which
+CLK, and the switch drivers follow it. The table gives the slots in which
 each phase is high.
 
 .. list-table::
@@ -794,10 +794,11 @@ The sndr bench takes the model's parameters as the model bench does, adds
 the noise, and converts a -1 dBFS sine at 4.978 MHz (2039 cycles in 4096
 conversions, coherent) with an ideal 9-bit back end over +/-Vref on the
 residue. The input is rebuilt as (D Vref + Q(Vres)) / 2. The noise is an
-estimate from .noise, since ngspice has no periodic noise analysis and its
-devices are silent in transient: the noise across Cs in phi1, which the
-top-plate switch samples, and the noise bench's amplify-phase noise referred
-to the input. Their root-sum-square is drawn as one seeded normal sample at
+estimate, since ngspice has no periodic noise analysis and its devices are
+silent in transient: kT/C of sampling, with C the capacitance that the input
+charges through the top-plate switches in phi1 (an AC run of the array at
+the corner, which counts the trim section at full weight; design notes,
+12.2), and the noise bench's amplify-phase .noise referred to the input. Their root-sum-square is drawn as one seeded normal sample at
 each sampling instant. The later stages' own noise is not counted.
 
 .. list-table::
@@ -806,7 +807,7 @@ each sampling instant. The later stages' own noise is not counted.
 
    * - Corner
      - Code
-     - Sampling noise (uV rms)
+     - Sampling noise, kT/C (uV rms)
      - Amplify-phase noise, input-referred (uV rms)
      - Total (uV rms)
      - SNDR, noiseless (dB)

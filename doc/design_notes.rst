@@ -432,6 +432,19 @@ crossing was added as a row.
    budget; a longer M3 and mirror devices would lower the flicker part at
    the cost of the X pole.
 
+12.2 Sampling noise that did not converge
+   The first sndr bench took the sampling noise as .noise across Cs with the
+   array in phi1. Its integral kept rising with the upper limit (91 uV at
+   1 GHz, 109 uV at 10 GHz, 115 uV at 1 THz at tt), because the small
+   parasitic nodes of the switches and bottom plates add noise of their own
+   far above any sampling bandwidth. The bench now takes kT/C, with C the
+   capacitance that the input charges through the top-plate switches in
+   phi1, from an AC run of the array at the corner. That C counts the trim
+   section's units at full weight although they reach the summing node
+   through the bridge, so the figure is a little low: 80 uV at tt against
+   91 uV for Cs and Cf alone (kT/C of 1 pF), which changes the total noise
+   with the amplify phase's 295 uV by 1 %.
+
 13. Controller flow
 -------------------
 

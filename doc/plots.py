@@ -31,8 +31,11 @@ DPI = 110
 
 
 def parameters(folder):
+    found = sorted(folder.glob("corner_code*.params"))
+    if len(found) != 1:
+        raise SystemExit(f"plots.py: {folder} holds {len(found)} corner parameter files, not 1")
     values = {}
-    for line in (folder / "corner.params").read_text().splitlines():
+    for line in found[0].read_text().splitlines():
         name, value = line.split()
         values[name] = float(value)
     return values

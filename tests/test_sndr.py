@@ -133,3 +133,10 @@ def test_sndr_counts_a_spur_in_any_bin(spur):
 def test_sndr_refuses_a_bad_record(values, cycles):
     with pytest.raises(sndr.SndrFailed):
         sndr.sndr_db(values, cycles)
+
+
+def test_kt_over_c_of_one_picofarad():
+    # 2 kT / 1 pF at 300 K is 91 uV rms; four times the capacitance halves it
+    assert sndr.kt_over_c(1e-12, 26.85) == pytest.approx(91.0e-6, rel=0.002)
+    assert sndr.kt_over_c(4e-12, 26.85) == pytest.approx(45.5e-6, rel=0.002)
+    assert sndr.kt_over_c(1e-12, -40) < sndr.kt_over_c(1e-12, 85)

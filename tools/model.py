@@ -10,7 +10,6 @@ code, jump_diff_pct and the jump errors of both.
 """
 
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -53,15 +52,9 @@ Xmdac VINP VINN VREFP VREFN VCM VCMI OUTP OUTN VBP VBC VBPC VBNC
 
 
 def controller(folder):
-    """The parent netlists that the block run needs, with the awake
-    controller's compiled model linked into the run folder."""
-    text = "\n".join((ROOT / "spice" / name).read_text() for name in ("mdac.sp", "stage1_ctrl_cosim.sp"))
-    for index, model in enumerate(dict.fromkeys(re.findall(r'sim_args\s*=\s*\[\s*"\$ROOT/([^"]+)"', text))):
-        link = Path(folder) / f"block{index}.vvp"
-        link.unlink(missing_ok=True)
-        link.symlink_to(ROOT / model)
-        text = text.replace(f'"$ROOT/{model}"', f'"./{link.name}"')
-    return text
+    """The MDAC and the awake controller, its compiled model linked into the
+    run folder."""
+    return trim.parents(folder, ("mdac.sp", "stage1_ctrl_cosim.sp"), "block")
 
 
 def timeline(conversions):
@@ -571,9 +564,11 @@ def corner_parameters(header, netlist, folder, code, ratio_step, vdd, vddd, temp
 # ===========================================================================
 # Model runs
 # ===========================================================================
-def compile_model(folder):
-    binary = Path(folder) / "points.vvp"
-    sources = [ROOT / "model/tb_points.sv", ROOT / "model/stage1_model.sv", ROOT / "rtl/stage1_ctrl.sv"]
+def compile_driver(folder, driver):
+    """The model with one of its drivers (model/DRIVER.sv), compiled into the
+    run folder."""
+    binary = Path(folder) / f"{driver}.vvp"
+    sources = [ROOT / f"model/{driver}.sv", ROOT / "model/stage1_model.sv", ROOT / "rtl/stage1_ctrl.sv"]
     done = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in sources],
                           capture_output=True, text=True)
     if done.returncode != 0:
@@ -585,18 +580,28 @@ def write_parameters(path, parameters):
     Path(path).write_text("".join(f"{name} {value:.12g}\n" for name, value in parameters.items()))
 
 
-def model_errors(binary, folder, parameters, code, name):
-    """(low, high) jump errors in % of the model at one code."""
+def run_driver(binary, folder, parameters, name, arguments, last_line):
+    """Output of one model run with its parameters written to NAME.params; a
+    run that stops early or reports an error fails."""
     path = Path(folder) / f"{name}.params"
     write_parameters(path, parameters)
-    done = subprocess.run(["vvp", "-n", str(binary), f"+model_params={path}", f"+code={code}"],
+    done = subprocess.run(["vvp", "-n", str(binary), f"+model_params={path}"] + arguments,
                           capture_output=True, text=True, cwd=folder)
-    (Path(folder) / f"{name}_code{code}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "points done" not in done.stdout or "ERROR" in done.stdout + done.stderr:
-        raise ModelFailed(f"the model run {name} at code {code} failed: {done.stderr.strip()}")
-    rows = residue.samples(done.stdout, "point", 4)
-    points = [(vin, {(0, 0): -1, (0, 1): 0, (1, 0): 1}.get((int(high), int(low)), 2), vres)
-              for vin, vres, high, low in rows]
+    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or last_line not in done.stdout or "ERROR" in done.stdout + done.stderr:
+        raise ModelFailed(f"the model run {name} failed: {done.stderr.strip()}")
+    return done.stdout
+
+
+def decision(high, low):
+    """D from the two DOUT bits as the drivers print them."""
+    return residue.decision(high, low, 1.0)
+
+
+def model_errors(binary, folder, parameters, code, name):
+    """(low, high) jump errors in % of the model at one code."""
+    output = run_driver(binary, folder, parameters, f"{name}_code{code}", [f"+code={code}"], "points done")
+    points = [(vin, decision(high, low), vres) for vin, vres, high, low in residue.samples(output, "point", 4)]
     _, low, high = residue.jumps(points)
     return residue.jump_error_pct(low), residue.jump_error_pct(high)
 
@@ -608,7 +613,7 @@ def main():
     folder, header, netlist, vdd, vddd, temp = trim.environment()
 
     try:
-        binary = compile_model(folder)
+        binary = compile_driver(folder, "tb_points")
 
         # production trim on the model, at 27 C and 1.8 V
         search = search_parameters(header, netlist, folder)

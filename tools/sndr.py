@@ -2,19 +2,18 @@
 # sndr.py  SNDR of the model with an ideal 9-bit back end
 # ---------------------------------------------------------------------------
 """Takes the model's parameters at the corner as the model bench does, adds
-the noise estimated from .noise (the MDAC in phi2, and the sampling switches
-on the array in phi1), converts a -1 dBFS sine near Nyquist and prints
-sndr_db with the noise figures.
+the noise, converts a -1 dBFS sine near Nyquist and prints sndr_db with the
+noise figures.
 
-ngspice has no periodic noise analysis, so the noise is an estimate: the
-integrated .noise of each phase, drawn as seeded normal samples at the
+ngspice has no periodic noise analysis, so the noise is an estimate: kT/C of
+sampling on the capacitance that the array presents in phi1, and the
+integrated .noise of the MDAC in phi2, drawn as seeded normal samples at the
 sampling instant.
 """
 
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -72,15 +71,18 @@ def amplify_noise(header, netlist, folder, vdd, vddd, temp):
 
 
 def sampling_deck(header, netlist, vdd, vddd, temp):
-    """The array in phi1 at trim code 16: noise across Cs and Cf of side P as
-    the top-plate switch opens, from the switches' own thermal noise."""
-    return f"""* sampling noise of the array in phi1 at {vdd} V, {temp} C
+    """The array in phi1 at trim code 16, driven at VINP through the bench's
+    50 ohm: the capacitance that side P samples, from the current that the
+    top-plate switch passes to VCMI. The bottom plates' own parasitics draw
+    input current too but hold no charge at the summing node."""
+    return f"""* sampling capacitance of the array in phi1 at {vdd} V, {temp} C
 {model.conditions(header, vdd, vddd, temp)}
 .include "{netlist}"
 
 VDDA   vdda 0 {vdd}
-VCMS   cm_source 0 dc 0.85 ac 1
-RINP   cm_source vinp 50
+VCMS   cm_source 0 0.85
+VINS   inp_source 0 dc 0.85 ac 1
+RINP   inp_source vinp 50
 RINN   cm_source vinn 50
 RCM    cm_source vcm  25
 VREFP  vrefp 0 1.15
@@ -95,18 +97,30 @@ ROUTP  outp vcm 1k
 ROUTN  outn vcm 1k
 
 .control
-noise v(xarray.bsp, sump) vcms dec 20 1k 100g
-let sampled_uv = 1e6 * sqrt(2) * onoise_total
-echo "sampled_uv = $&sampled_uv"
+ac lin 1 10meg 10meg
+let sampled_pf = 1e12 * abs(imag(i(vcmi))) / (2 * pi * 10e6 * abs(v(vinp)))
+echo "sampled_pf = $&sampled_pf"
 .endc
 .end
 """
 
 
+BOLTZMANN = 1.380649e-23
+
+
+def kt_over_c(capacitance, temp):
+    """Differential rms noise of sampling both sides on capacitance each."""
+    return math.sqrt(2 * BOLTZMANN * (temp + 273.15) / capacitance)
+
+
 def sampling_noise(header, netlist, folder, vdd, vddd, temp):
-    """kT/C of sampling, differential: both sides, each taken across Cs."""
-    output = model.run(sampling_deck(header, netlist, vdd, vddd, temp), folder, "noise_phi1")
-    return figures(output, ["sampled_uv"])["sampled_uv"] * 1e-6
+    """kT/C of sampling, differential, with C the capacitance that the input
+    charges in phi1 at the corner."""
+    output = model.run(sampling_deck(header, netlist, vdd, vddd, temp), folder, "sampling")
+    capacitance = figures(output, ["sampled_pf"])["sampled_pf"] * 1e-12
+    if not 0.5e-12 < capacitance < 2e-12:
+        raise SndrFailed(f"the array samples on {capacitance * 1e12:.3f} pF, not about 1 pF")
+    return kt_over_c(capacitance, temp), capacitance
 
 
 # ===========================================================================
@@ -123,9 +137,12 @@ def rebuild(rows, vref=VREF):
     """Input estimates (D Vref + Q(Vres)) / 2 from the sample lines."""
     values = []
     for high, low, vres in rows:
-        d = {(0, 0): -1, (0, 1): 0, (1, 0): 1}.get((int(high), int(low)))
-        if d is None or high not in (0, 1) or low not in (0, 1):
-            raise SndrFailed(f"DOUT {int(high)}{int(low)} is not a decision")
+        if high not in (0, 1) or low not in (0, 1):
+            raise SndrFailed(f"DOUT {high} {low} is not a pair of bits")
+        try:
+            d = model.decision(high, low)
+        except residue.BadData as error:
+            raise SndrFailed(str(error)) from None
         values.append((d * vref + back_end(vres)) / 2)
     return values
 
@@ -145,28 +162,12 @@ def sndr_db(values, cycles):
 
 
 def convert(binary, folder, parameters, code, name):
-    path = Path(folder) / f"{name}.params"
-    model.write_parameters(path, parameters)
-    done = subprocess.run(["vvp", "-n", str(binary), f"+model_params={path}", f"+code={code}",
-                           f"+samples={SAMPLES}", f"+cycles={CYCLES}", f"+amplitude={AMPLITUDE:.9f}"],
-                          capture_output=True, text=True, cwd=folder)
-    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "sine done" not in done.stdout or "ERROR" in done.stdout + done.stderr:
-        raise SndrFailed(f"the model run {name} failed: {done.stderr.strip()}")
-    rows = residue.samples(done.stdout, "sample", 3)
+    arguments = [f"+code={code}", f"+samples={SAMPLES}", f"+cycles={CYCLES}", f"+amplitude={AMPLITUDE:.9f}"]
+    output = model.run_driver(binary, folder, parameters, name, arguments, "sine done")
+    rows = residue.samples(output, "sample", 3)
     if len(rows) != SAMPLES:
         raise SndrFailed(f"{len(rows)} samples, not {SAMPLES}")
     return rebuild(rows)
-
-
-def compile_sine(folder):
-    binary = Path(folder) / "sine.vvp"
-    sources = [ROOT / "model/tb_sine.sv", ROOT / "model/stage1_model.sv", ROOT / "rtl/stage1_ctrl.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in sources],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SndrFailed(f"iverilog failed: {done.stderr.strip()}")
-    return binary
 
 
 # ===========================================================================
@@ -177,13 +178,13 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     try:
-        points = model.compile_model(folder)
-        sine = compile_sine(folder)
+        points = model.compile_driver(folder, "tb_points")
+        sine = model.compile_driver(folder, "tb_sine")
         search = model.search_parameters(header, netlist, folder)
         code, _ = trim.search(lambda code: sum(model.model_errors(points, folder, search, code, "search")) / 2)
         parameters = model.corner_parameters(header, netlist, folder, code, search["ratio_step"], vdd, vddd, temp)
         amplify = amplify_noise(header, netlist, folder, vdd, vddd, temp)
-        sampled = sampling_noise(header, netlist, folder, vdd, vddd, temp)
+        sampled, capacitance = sampling_noise(header, netlist, folder, vdd, vddd, temp)
         quiet = sndr_db(convert(sine, folder, parameters, code, "quiet"), CYCLES)
         parameters.update({"noise_rms": math.hypot(amplify, sampled), "seed": seed})
         noisy = sndr_db(convert(sine, folder, parameters, code, "noisy"), CYCLES)
@@ -192,6 +193,7 @@ def main():
         return 1
 
     print(f"code = {code}")
+    print(f"sampled_pf = {capacitance * 1e12:.4g}")
     print(f"sampled_uv = {sampled * 1e6:.4g}")
     print(f"amplify_uv = {amplify * 1e6:.4g}")
     print(f"noise_uv = {math.hypot(amplify, sampled) * 1e6:.4g}")

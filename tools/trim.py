@@ -64,17 +64,17 @@ def search(error_at):
 # ---------------------------------------------------------------------------
 # Simulation
 # ---------------------------------------------------------------------------
-def parents(folder):
-    """The parent netlists, with the controller's compiled model linked into the run folder.
+def parents(folder, names=None, prefix="cosim"):
+    """Parent netlists (those of spice/parents.sp unless named), with the
+    controller's compiled model linked into the run folder.
 
     ngspice lowers the case of a path in sim_args, so the model is reached by a
     short link of lower-case name."""
-    text = []
-    for name in re.findall(r'(?m)^\.include\s+"?([^"\s]+)', (ROOT / "spice/parents.sp").read_text()):
-        text.append((ROOT / "spice" / name).read_text())
-    text = "\n".join(text)
+    if names is None:
+        names = re.findall(r'(?m)^\.include\s+"?([^"\s]+)', (ROOT / "spice/parents.sp").read_text())
+    text = "\n".join((ROOT / "spice" / name).read_text() for name in names)
     for index, model in enumerate(dict.fromkeys(re.findall(r'sim_args\s*=\s*\[\s*"\$ROOT/([^"]+)"', text))):
-        link = Path(folder) / f"cosim{index}.vvp"
+        link = Path(folder) / f"{prefix}{index}.vvp"
         link.unlink(missing_ok=True)
         link.symlink_to(ROOT / model)
         text = text.replace(f'"$ROOT/{model}"', f'"./{link.name}"')
