@@ -48,7 +48,7 @@ other block as its schematic (kit devices, junction areas, estimated wire
 loads); "schematic" means every block as its schematic; "model" means the
 real-number model of section 8 with parameters from extracted block runs.
 The stage1 run is `signoff run signoff/stage1.toml` in the CI run of commit
-0225b6e (a fresh clone, `.ci/run`), and the core run `signoff run
+d0686d0 (a fresh clone, `.ci/run`), and the core run `signoff run
 signoff/core.toml` in the same CI run. The plots are written from the stage1
 run's folders by doc/plots.py (`make plots`), and the picture of the drawn
 core by layout/plot.py.
@@ -307,10 +307,10 @@ schematic", because the stage is not extracted whole).
      - 0.5 max, missed
      - settle, extracted
    * - SNDR at -1 dBFS near Nyquist, ideal 9-bit back end (dB, stretch)
-     - 4.978 MHz, 4096 samples, noise estimated from .noise
-     - 58.18
-     - 58.18
-     - 59.04
+     - 4.978 MHz, 4096 samples, noise estimated from kT/C and .noise
+     - 58.28
+     - 58.32
+     - 59.12
      - 58 min
      - sndr, model
 
@@ -814,36 +814,36 @@ each sampling instant. The later stages' own noise is not counted.
      - SNDR (dB)
    * - tt
      - 19
-     - 112.7
+     - 80.3 (1.287 pF)
      - 295.2
-     - 316.0
+     - 306.0
      - 60.84
-     - 58.18
+     - 58.32
    * - ss_hot
      - 19
-     - 116.0
+     - 82.2 (1.463 pF)
      - 294.5
-     - 316.6
+     - 305.8
      - 60.97
-     - 58.19
+     - 58.28
    * - ss_cold
      - 19
-     - 92.1
+     - 66.2 (1.471 pF)
      - 231.4
-     - 249.0
+     - 240.6
      - 60.85
-     - 59.04
+     - 59.12
    * - ff_cold
      - 20
-     - 104.7
+     - 76.3 (1.106 pF)
      - 281.9
-     - 300.7
+     - 292.0
      - 60.83
-     - 58.37
+     - 58.46
 
-Without noise the model comes within 0.1 dB of an ideal 10-bit converter at
+Without noise the model comes within 0.2 dB of an ideal 10-bit converter at
 -1 dBFS (61.0 dB). With the estimated noise it meets the stretch row of
-58 dB at every corner, by 0.18 dB at tt and ss_hot.
+58 dB at every corner, by 0.28 dB at ss_hot.
 
 .. image:: spectrum.png
    :alt: Output spectrum of the model at tt
@@ -855,7 +855,7 @@ The OTA and the CMFB are drawn by layout/core.py, a short klayout.db script,
 and extracted by signoff with capacitance only. The other blocks are
 schematics with junction areas and estimated wire loads. The figures below
 come from the core run (`signoff run signoff/core.toml`, the CI run of
-commit 0225b6e) and from layout/coupling.py on its extracted OTA.
+commit d0686d0) and from layout/coupling.py on its extracted OTA.
 
 .. list-table::
    :header-rows: 1

@@ -42,7 +42,7 @@ procedure and codes, the three-path OTA against a plain folded cascode, the
 real-number model with its parameters and agreement, the layout, the
 controller's flow results and what is not met, with its plots.
 
-The figures below come from the CI run of commit 0225b6e (section 8): one
+The figures below come from the CI run of commit d0686d0 (section 8): one
 `signoff run signoff/stage1.toml` and one `signoff run signoff/core.toml`,
 at the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high),
 ss_cold (1.71 V, -40 C, res and cap high) and ff_cold (1.89 V, -40 C, res
@@ -82,7 +82,7 @@ missed.
 | jump_untrimmed at code 16 (reported) | none | 0.33 % | | 0.28 to 0.33, jump short | stage1 |
 | slope_gain after trim (reported) | none | 2.0020 | | 2.0004 to 2.0020 | stage1 |
 | settling_20msps (stretch) | at most 0.5 mV | 4.95 mV, missed | ss_cold | 0.036 to 4.95 | stage1 |
-| sndr at -1 dBFS near Nyquist, ideal 9-bit back end, noise from .noise (stretch, model) | at least 58 dB | 58.18 dB | tt | 58.18 to 59.04 | stage1 |
+| sndr at -1 dBFS near Nyquist, ideal 9-bit back end, noise from kT/C and .noise (stretch, model) | at least 58 dB | 58.28 dB | ss_hot | 58.28 to 59.12 | stage1 |
 
 The setup slack at 400 MHz (20 MS/s), reported by the flow bench and gating
 nothing, is -1.88 ns. The planted faults of the stage1 run are all caught:
@@ -210,8 +210,8 @@ controller RTL. The model bench (tools/model.py) takes its parameters from
 block runs of the MDAC with the extracted OTA and CMFB at each corner, finds
 the trim code on the model, and compares its threshold jumps with the
 transistor trim deck at that code. The sndr bench (tools/sndr.py) converts a
-sine on the model with the noise estimated from .noise (benches/noise.sp and
-the sampling switches). The logic bench (tests/rtl/tb_stage1_logic.sv) and
+sine on the model with the noise estimated from kT/C of sampling and the
+.noise of the MDAC in phi2 (benches/noise.sp). The logic bench (tests/rtl/tb_stage1_logic.sv) and
 the reset test (tests/rtl/tb_stage1_reset.sv) run through tools/logic.py,
 and flow/run.sh takes the controller through the stock OpenROAD flow for
 flow/flow.py. benches/ota_folded.sp is a plain folded cascode of the OTA's
@@ -225,34 +225,34 @@ the plan, with the run that covers each finding, in doc/design_review.rst.
 Each bench run is one ngspice process on one core, and a command bench runs
 its simulations one after another. The times below are wall times of the
 runs of the stage1 sign-off run inside the CI run of section 8 (commit
-0225b6e), from the creation of each run's folder to the end of its log, with
+d0686d0), from the creation of each run's folder to the end of its log, with
 eight runs at a time on an 8-core machine.
 
 | Bench | Runs | Time of one run | Budget of the plan |
 |---|---|---|---|
-| convert (23 conversions) | 9 (4 corners, 5 samples) | 78 to 117 s | 4 min |
-| settle (10 and 20 MS/s) | 8 | 26 to 34 s | 1 min |
-| loop | 4 | 11 to 15 s | 0.5 min |
-| trim (search and check) | 14 | 193 to 299 s | 6 min |
-| wake (three cases in one transient) | 4 | 150 to 165 s | 1.5 min |
-| power (logic as kit cells, awake start) | 1 | 99 s | 3 min |
-| pdcurrent | 4 | 57 to 61 s | 1 min |
-| startup | 4 | 2 s | 0.3 min |
-| offset (comparator offset, mismatch) | 30 | 9 to 11 s | |
-| model (two block runs, bias and ladder, model search, trim deck) | 4 | 221 to 236 s | 3 min |
-| sndr (as model, plus two .noise runs and two model conversions) | 4 | 212 to 224 s | 1 min |
+| convert (23 conversions) | 9 (4 corners, 5 samples) | 85 to 101 s | 4 min |
+| settle (10 and 20 MS/s) | 8 | 22 to 27 s | 1 min |
+| loop | 4 | 9 to 11 s | 0.5 min |
+| trim (search and check) | 14 | 173 to 274 s | 6 min |
+| wake (three cases in one transient) | 4 | 141 to 162 s | 1.5 min |
+| power (logic as kit cells, awake start) | 1 | 103 s | 3 min |
+| pdcurrent | 4 | 49 to 51 s | 1 min |
+| startup | 4 | 1 to 2 s | 0.3 min |
+| offset (comparator offset, mismatch) | 30 | 9 to 13 s | |
+| model (two block runs, bias and ladder, model search, trim deck) | 4 | 212 to 221 s | 3 min |
+| sndr (as model, plus a .noise run, an AC run and two model conversions) | 4 | 208 to 227 s | 1 min |
 | logic (logic bench and reset test in Icarus) | 1 | under 2 s | 4 min with flow |
-| flow (OpenROAD, then timing at 200 and 400 MHz) | 1 | 64 s | 4 min with logic |
+| flow (OpenROAD, then timing at 200 and 400 MHz) | 1 | 63 s | 4 min with logic |
 
-The wake bench is over its budget of 1.5 minutes by up to 75 s: its
+The wake bench is over its budget of 1.5 minutes by up to 72 s: its
 third case sleeps 20 us and wakes the whole stage, in the same transient as
 the first two cases, because the controller's co-simulation cannot be
 restarted within one ngspice run. The model bench is over its 3 minutes by
-up to 56 s, because the trim code is searched on the model, which needs its
+up to 41 s, because the trim code is searched on the model, which needs its
 own block run at 27 C and 1.8 V before the block run at the corner. The sndr
 bench repeats the model bench's two block runs, because benches share no
 results, and is over its budget of 1 minute by nearly three. The stage1
-sign-off run took 976 s for its rows and 43 s for its planted faults, and
+sign-off run took 915 s for its rows and 38 s for its planted faults, and
 the core run under a minute.
 
 ## 7. Repository
@@ -278,9 +278,9 @@ Magic, Netgen, KLayout and signoff are on the machine, runs `make` and `make
 test`, and prints signoff/pending. `make test` runs the unit tests, the RTL
 test, `signoff run` on signoff/core.toml and signoff/stage1.toml, and the
 coupling figures of the extracted OTA. Run as CI runs it, in a fresh clone
-of commit 0225b6e with an empty HOME and CI=true on the 8-core machine of
-section 6, it passed in 1040 s (17.3 minutes), within the 30 minutes that CI
-aims at: 244 unit tests passed, the RTL test gave 7300 passed and 0 failed,
+of commit d0686d0 with an empty HOME and CI=true on the 8-core machine of
+section 6, it passed in 971 s (16.2 minutes), within the 30 minutes that CI
+aims at: 245 unit tests passed, the RTL test gave 7300 passed and 0 failed,
 core and stage1 both ended SIGNOFF PASS, each with its planted faults
 caught, and the coupling of each output to each summing node printed
 0.0000 fF. CI never names the shared workspace; the clone lay beside it, so
