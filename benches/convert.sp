@@ -34,6 +34,9 @@ VIND vind 0 pwl(0 0.6 99.5n 0.6 100n -0.6 199.5n -0.6 200n 0.5
 X1 vinp vinn vrefp vrefn vcm outp outn clk rst_n en
 + trim0 trim1 trim2 trim3 trim4 dout0 dout1 dvalid ready vdda 0 vddd 0 stage1_awake
 
+.param vind_start = 0.6
+.include awake.sp
+
 .save v(outp) v(outn) v(vinp) v(vinn) v(dout0) v(dout1) v(x1.xcore.p1e) v(x1.xcore.lat)
 .tran 0.5n 2.3u
 

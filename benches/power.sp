@@ -33,6 +33,9 @@ VIND  vind  0 pulse(0.4 -0.4 0 0.5n 0.5n 99.5n 200n)
 X1 vinp vinn vrefp vrefn vcm outp outn clk rst_n en
 + trim0 trim1 trim2 trim3 trim4 dout0 dout1 dvalid ready vdda 0 vddd 0 stage1_gates_awake
 
+.param vind_start = 0.4
+.include awake.sp
+
 .save v(outp) v(outn) v(vinp) v(vinn) v(x1.phi2) v(vdda) v(vddd) i(vdda) i(vddd)
 .tran 0.5n 252n
 

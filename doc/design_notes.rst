@@ -455,3 +455,77 @@ crossing was added as a row.
    of setup slack on cmp_hi to dout[0] at 400 MHz (flow bench), while it
    closes with 0.50 ns at 200 MHz. A 20 MS/s stage would give the
    comparators two slots.
+
+14. Sampling near Nyquist
+-------------------------
+
+14.1 Transmission gates near threshold
+   The sine bench (benches/sine.sp, 64 conversions of a -1 dBFS tone at
+   31/64 of the sample rate, code 19) was first run on the landed stage,
+   whose input switches were lvt transmission gates driven from VDDD. The
+   runs are `signoff sim signoff/stage1.toml sine` at each corner on the
+   circuits of commit ff4bc57 with the sine deck added, the OTA and CMFB
+   extracted. THD is taken from the unquantised rebuild, harmonics 2 to 5.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, rate
+        - THD (dBc)
+        - HD3 (dBc)
+        - SNDR, 9-bit back end (dB)
+      * - tt, 10 MS/s
+        - -65.8
+        - -66.1
+        - 58.5
+      * - ss_hot, 10 MS/s
+        - -69.9
+        - -75.2
+        - 60.5
+      * - ss_cold, 10 MS/s
+        - -56.4
+        - -56.5
+        - 54.0
+      * - ff_cold, 10 MS/s
+        - -72.9
+        - -73.5
+        - 60.3
+      * - tt, 20 MS/s
+        - -60.5
+        - -60.8
+        - 57.6
+      * - ss_cold, 20 MS/s
+        - -48.7
+        - -48.8
+        - 47.6
+
+   At ss, -40 C and 1.71 V both devices of each gate sit near threshold
+   around VCM, so the on-resistance follows the input and the sampled value
+   lags the tone by an input-dependent amount. The input switches of Cs and
+   Cf are now single lvt nfets whose gates a bootstrap per side drives
+   VDDA above the input (spice/bootstrap.sp).
+
+14.2 Boost node below ground at the start of track
+   In the first bootstrap the bottom plate BOT was released as the track
+   phase began. While G drew its charge from TOP and PG discharged into BOT,
+   BOT floated and dipped 0.27 V below VSSA, so the start device MK1 saw
+   2.17 V from gate to source at ff_cold (stress bench). BOT is now held
+   until G has risen, through a slow inverter (HD), and PG is discharged to
+   VSSA through MKD during the same window, not into BOT. The worst device
+   voltage fell to 2.00 V, then to 1.95 V with MBD twice as wide.
+
+14.3 Kick on the delay node
+   The slow inverter that delays BOT's release had only its own 1 fF, and
+   HB's rising edge coupled through its gate overlap to 2.09 V, above
+   VDDA. A 10 fF MOS capacitor on HN holds the kick under VDDA and sets the
+   delay.
+
+14.4 First conversion of an awake start
+   A bench that starts awake sits in phi1 at its operating point, where
+   nothing sets the charge on the boost capacitors. The first conversion
+   then sampled through a switch with about half its gate drive, 104 mV
+   wrong at ss_hot, which the sine record showed as a flat spectrum of
+   harmonics near -46 dBc. The benches that start awake now include
+   benches/awake.sp, which starts each boost capacitor at VDDA across on the
+   deck's first input level, as in steady conversion. The product itself
+   charges the capacitors in power-down and in every hold phase.

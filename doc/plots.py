@@ -23,6 +23,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import loopgain  # noqa: E402
 import model  # noqa: E402
 import residue  # noqa: E402
+import sine  # noqa: E402
 import sndr  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -161,21 +162,48 @@ def spectrum(runs, output, corner="tt"):
     axes.plot(frequency[1:], 10 * numpy.log10(power[1:] + 1e-30), linewidth=0.6)
     figures = (runs / "sndr" / corner / "command.log").read_text()
     value = re.search(r"(?m)^sndr_db = (\S+)", figures).group(1)
+    finish(figure, axes, (-140, 5), f"Model at {corner}, -1 dBFS, ideal 9-bit back end, {count} samples: "
+           f"SNDR {float(value):.1f} dB (sndr bench)", output / "spectrum.png")
+
+
+def finish(figure, axes, limits, title, path):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBc)")
-    axes.set_ylim(-140, 5)
+    axes.set_ylim(*limits)
     axes.grid(alpha=0.3)
-    axes.set_title(f"Model at {corner}, -1 dBFS, ideal 9-bit back end, {count} samples: "
-                   f"SNDR {float(value):.1f} dB (sndr bench)", fontsize=9)
+    axes.set_title(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(output / "spectrum.png", dpi=DPI)
+    figure.savefig(path, dpi=DPI)
     plt.close(figure)
+
+
+# ===========================================================================
+# Transistor sine spectrum at the worst corner
+# ===========================================================================
+def sine_spectrum(runs, output):
+    found = {}
+    for corner in CORNERS:
+        taken = sine.record((runs / "sine" / corner / "run.log").read_text())
+        found[corner] = (sine.figures(taken)["thd_db"], taken)
+    corner = max(found, key=lambda name: found[name][0])
+    thd, taken = found[corner]
+    values = sine.rebuild(taken.code, taken.vres)
+    power = numpy.abs(numpy.fft.rfft(numpy.asarray(values) - numpy.mean(values))) ** 2
+    power = power / power[taken.cycles]
+    frequency = numpy.arange(len(power)) * 10.0 / taken.count
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.stem(frequency[1:], 10 * numpy.log10(power[1:] + 1e-30), bottom=-160, basefmt=" ", markerfmt=".")
+    for order, where in sine.harmonic_bins(taken.cycles, taken.count).items():
+        axes.annotate(f"H{order}", (frequency[where], 10 * numpy.log10(power[where] + 1e-30)),
+                      textcoords="offset points", xytext=(0, 6), ha="center", fontsize=7)
+    finish(figure, axes, (-160, 10), f"Transistors at {corner}, -1 dBFS at 4.84 MHz, unquantised rebuild: "
+           f"THD {thd:.1f} dBc (sine bench)", output / "sine.png")
 
 
 def main(argv):
     runs = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/stage1/spec"
     output = Path(argv[2]) if len(argv) > 2 else ROOT / "doc"
-    for plot in (settling, loop_gains, trim_curve, spectrum):
+    for plot in (settling, loop_gains, trim_curve, spectrum, sine_spectrum):
         plot(runs, output)
     return 0
 

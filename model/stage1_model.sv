@@ -49,6 +49,16 @@ module stage1_model (
   real noise_rms      = 0.0;     // input-referred noise, V rms, drawn at each sample
   integer seed        = 1;
 
+  // Tracking error of the front end at the sampling instant,
+  //   e = (b0 + b1 x + b2 x^2) x' + (c0 + c1 x + c2 x^2) x''
+  // with x in V, x' in V/ns and x'' in V/ns^2
+  real track_b0       = 0.0;     // ns
+  real track_b1       = 0.0;     // ns/V
+  real track_b2       = 0.0;     // ns/V^2
+  real track_c0       = 0.0;     // ns^2
+  real track_c1       = 0.0;     // ns^2/V
+  real track_c2       = 0.0;     // ns^2/V^2
+
   initial begin : defaults
     integer index;
     gain_level = '{-0.6, -0.3, -0.2, -0.1, 0.1, 0.2, 0.3, 0.6};
@@ -104,6 +114,12 @@ module stage1_model (
     else if (name == "cmfb_refresh")  cmfb_refresh  = value;
     else if (name == "noise_rms")     noise_rms     = value;
     else if (name == "seed")          seed          = $rtoi(value);
+    else if (name == "track_b0")      track_b0      = value;
+    else if (name == "track_b1")      track_b1      = value;
+    else if (name == "track_b2")      track_b2      = value;
+    else if (name == "track_c0")      track_c0      = value;
+    else if (name == "track_c1")      track_c1      = value;
+    else if (name == "track_c2")      track_c2      = value;
     else if (name == "gain_levels")   levels        = $rtoi(value);
     else begin
       assign_parameter = 1'b0;
@@ -172,8 +188,42 @@ module stage1_model (
     return $sqrt(-2.0 * $ln(first)) * $cos(6.283185307179586 * second);
   endfunction
 
+  // Slope and curvature come from the last three input updates. Unless all
+  // three fall within STILL_NS of the sampling instant the input is taken as
+  // held, so a stepped DC input samples with no tracking error.
+  localparam real STILL_NS = 1.0;
+
+  real    input_value [3];
+  real    input_time  [3];
+  integer input_updates = 0;
+
+  always @(vin) begin
+    input_value[2] = input_value[1];
+    input_time[2]  = input_time[1];
+    input_value[1] = input_value[0];
+    input_time[1]  = input_time[0];
+    input_value[0] = vin;
+    input_time[0]  = $realtime;
+    if (input_updates < 3) input_updates++;
+  end
+
+  function automatic real tracking_error(input real x);
+    real early, late, slope, curve;
+    if (input_updates < 3 || $realtime - input_time[2] > STILL_NS) return 0.0;
+    if (input_time[0] <= input_time[1] || input_time[1] <= input_time[2]) return 0.0;
+
+    // quadratic through the three updates, taken at the latest
+    late  = (input_value[0] - input_value[1]) / (input_time[0] - input_time[1]);
+    early = (input_value[1] - input_value[2]) / (input_time[1] - input_time[2]);
+    curve = 2.0 * (late - early) / (input_time[0] - input_time[2]);
+    slope = late + curve / 2.0 * (input_time[0] - input_time[1]);
+
+    return (track_b0 + track_b1 * x + track_b2 * x * x) * slope
+         + (track_c0 + track_c1 * x + track_c2 * x * x) * curve;
+  endfunction
+
   always @(negedge phi1e)
-    if (!pd) vin_sampled = vin + (noise_rms > 0.0 ? noise_rms * normal() : 0.0);
+    if (!pd) vin_sampled = vin + tracking_error(vin) + (noise_rms > 0.0 ? noise_rms * normal() : 0.0);
 
   always @(posedge latch) begin
     cmp_hi = vin > vref_pins() / 4.0 + offset_high;

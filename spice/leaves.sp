@@ -5,6 +5,7 @@
 .include cmfb.sp
 .include bias.sp
 .include caparray.sp
+.include bootstrap.sp
 .include comparator.sp
 .include ladder.sp
 .include drivers.sp
