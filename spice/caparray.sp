@@ -26,7 +26,7 @@ XCFP4 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 * Side P: bottom-plate switches
 * Every switch that passes a mid-rail level is lvt: at ss, -40 C and 1.71 V a
 * regular pair leaves a dead zone around VCM.
-* input, gate bootstrapped to VDDA above VINP; Ron is about 40 ohm
+* input, gate bootstrapped to VDDA above VINP, about 40 ohm at tt
 XNIP1 VINP GP  BSP  VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNIP2 VINP GP  BFP  VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * power-down hold: the input switches are open, so the plates go to VCM
