@@ -19,7 +19,8 @@ conversions with a READY flag, and holds a 5-bit trim code of the residue
 jump that is set once in production.
 
 The MDAC is a flip-around stage with 0.5 pF of Cs and 0.5 pF of Cf a side,
-bottom-plate sampled. Its amplifier is a three-path folded cascode with two
+bottom-plate sampled through nfet switches whose gates a bootstrap circuit
+holds VDDA above the input, so the sampled tone stays linear near Nyquist. Its amplifier is a three-path folded cascode with two
 cross-coupled current-mirror paths (M = N = 2) and a feed-forward capacitor
 Cc on the mirror pole, after "High-Speed High-Gain CMOS OTA for SC
 Applications", section III. Switched-capacitor CMFB, a constant-gm bias with
@@ -31,7 +32,7 @@ below it.
 
 .. code-block:: text
 
-   VINP,VINN --+-------------------> caparray ----> ota ----+----> VOUTP,VOUTN
+   VINP,VINN --+--> bootstrap --> caparray ----> ota ----+----> VOUTP,VOUTN
                |                      ^    ^         ^      |        (to stage 2)
                |                      |    |         +----- cmfb
                v                      |    |

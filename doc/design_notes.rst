@@ -529,3 +529,26 @@ crossing was added as a row.
    benches/awake.sp, which starts each boost capacitor at VDDA across on the
    deck's first input level, as in steady conversion. The product itself
    charges the capacitors in power-down and in every hold phase.
+
+14.5 Floor of the sine record
+   The unquantised rebuild of the sine bench shows a floor of about
+   -85 dBc in every bin, which puts about -79 dBc into the four harmonic
+   bins. The same ss_hot record run again with reltol at 1e-5 in place of
+   1e-4 (the run folder of `signoff sim` with only that option changed,
+   run by hand with signoff's ngspice settings) gave THD within 0.03 dB
+   (-76.63 against -76.60 dBc), so the floor is the stage's own
+   conversion-to-conversion error and not the simulator's tolerance. The
+   bench keeps 1e-4, which takes half the time.
+
+14.6 Tracking fit against the record's THD
+   The sndr bench fits the front end's tracking error as
+   (b0 + b1 x + b2 x^2) x' + (c0 + c1 x + c2 x^2) x'', which holds the
+   second and third harmonics in both phases but not the fourth and fifth.
+   Its first check asked the fitted THD to agree with the record's within
+   1.5 dB, and at ff_cold the fit gave -89.7 dBc against -87.1 dBc, so the
+   sndr row gave no value in the first sign-off run with the bootstrap
+   (the fifth harmonic of the record, about -93 dBc, is what the fit
+   leaves out). The check now bounds the distortion power that the fit
+   misses or adds, at -84 dBc, 10 dB under the front end's budget of
+   -74 dBc, where it moves a 58 dB SNDR by under 0.01 dB; the bench prints
+   it as track_missed_dbc.

@@ -232,3 +232,102 @@ extracted from layout/core.py and the other blocks schematic.
        power bench averages two whole conversions.
      - comparator bench: trip shift 1.4 to 2.1 mV (design notes, 4.2).
        power 0.87 mW at tt.
+
+Third round
+-----------
+
+A third review read the stage that completed the specification and ran
+short decks outside the project: an array-only tracking deck with a
+coherent tone, the trim deck with a stiff reference, the settle deck at
+20 MS/s and the noise deck with its per-device breakdown. A further review
+read the plan beyond the specification. The rows below are those that the
+bootstrapped front end and the sine bench answer. Their figures come from
+the stage1 sign-off run that section 2 of the README names, on schematics
+of every block but the OTA and CMFB, which are extracted. The other rows
+of that round (the jump against the pin reference, the 20 MS/s mode, the
+drawn array and comparators, the crossings kept in the tree and the slow
+supply ramp) are built in later steps and are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The lvt transmission gates of the input sat near threshold around
+       VCM at ss, -40 C and 1.71 V. The stage sampled a -1 dBFS tone at
+       4.84 MHz with THD of -56.4 dBc at ss_cold and -65.8 dBc at tt (sine
+       bench on the landed stage, design notes 14.1), while the sndr row
+       sampled ideally.
+     - serious
+     - Single lvt nfet input switches driven by a bootstrap per side
+       (spice/bootstrap.sp), 1.2 pF of boost capacitor, bottom-plate
+       sampling kept. The model applies the front end's tracking error,
+       fitted from its own array-only run (benches/track.sp), at the
+       sampling instant.
+     - Project row sine_thd at every corner, at most -70 dBc: -76.6 to
+       -80.9 dBc. sndr.sndr_db with the tracking error: see section 8.4 of
+       the datasheet.
+   * - W6
+     - The sndr bench took the sampling capacitance from the VCMI current,
+       which counted the trim units at full weight and missed the
+       summing-node parasitic.
+     - minor
+     - Sampling noise is sqrt(2 k T C_node) / C_in, with C_node the total
+       capacitance at the summing node and C_in the capacitance through
+       which the input charges it, both from an AC run of the array at the
+       corner and code. The datasheet states that the noise holds sampling
+       and the amplify phase of this stage, and stage 2's sampling through
+       its own switch (the noise bench integrates across stage 2's
+       capacitors), and no later stage.
+     - tests/test_sndr.py: 1 pF of each reads 91.0 uV at 300 K, 1.15 pF
+       against 1 pF reads 97.6 uV, a factor of 2 in either capacitance is
+       caught. sndr bench: C_node 1.04 to 1.19 pF, C_in 1.02 to 1.16 pF.
+   * - X2
+     - THD from a 64-conversion coherent record rebuilt with an ideal 9-bit
+       back end reads about -71 dBc on an ideal stage, so a perfect front
+       end would miss a -70 dBc row about half the time.
+     - serious
+     - tools/sine.py takes THD (harmonics 2 to 5) from the unquantised
+       rebuild (D Vref + Vres) / 2 and SNDR from the 9-bit rebuild.
+     - tests/test_sine.py: an ideal record at eight phases reads under
+       -90 dBc, known HD3 of -60 and -75 dBc and a known HD2 read within
+       0.5 dB, a wrong bin, a swapped D or residue sign and missing or
+       garbled records fail.
+   * - X3
+     - A substrate nfet whose gate rides VDDA above its input has 2.3 to
+       2.9 V from gate to body, so a rule on every terminal pair fails at
+       every input.
+     - serious
+     - The rule covers gate-source, gate-drain, drain-source and the
+       source and drain junctions of every device of the bootstrap and of
+       the switches it drives; gate to body counts only while the channel
+       is off. The hold cascode sits in an isolated p-well on its own
+       source.
+     - Project row bootstrap_stress at ff_cold, input at both ends of its
+       range (benches/stress.sp, tools/stress.py): 1.957 V against 1.98 V.
+       The planted fault tests/faults/cascode_body_on_substrate.patch is
+       caught by it.
+   * - X7
+     - Holding the bootstrapped gates low in power-down, with the
+       controller in its phi1 state, would leave the Cs, Cf and trim bottom
+       plates floating.
+     - minor
+     - XNHSP, XNHFP, XNHSN and XNHFN hold the Cs and Cf bottom plates at
+       VCM in power-down; each trim plate is held through its bit switch
+       to a Cs plate or to VCM, and the fixed trim units sit on the Cf
+       plates.
+     - pdcurrent at every corner, 0.007 to 0.33 uA; wake at every corner
+       with its long-sleep case, 0.0001 to 0.0003 mV.
+   * - X9
+     - The noise paragraph of the plan overstated the margin that
+       sampling distortion leaves.
+     - minor
+     - The sndr row now carries the front end's distortion, so the margin
+       is measured, not added.
+     - sndr.sndr_db at every corner, with the tracking error and the noise:
+       see section 8.4 of the datasheet.

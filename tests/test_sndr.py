@@ -391,12 +391,22 @@ def test_track_fit_refuses_an_error_the_basis_cannot_hold():
 
 
 def test_track_fit_refuses_a_fit_that_misses_the_harmonics():
-    # the rms is mostly delay, which the fit holds, but the fourth harmonic is not
+    # the rms is mostly delay, which the fit holds, but a fourth harmonic at
+    # -75 dBc is not
     def fourth(angle):
-        return 3e-5 * numpy.cos(4 * angle + 0.4)
+        return 1e-4 * numpy.cos(4 * angle + 0.4)
 
     with pytest.raises(sndr.SndrFailed, match="THD"):
         sndr.track_fit(sndr.track_record(known_log(extra=fourth)))
+
+
+def test_track_fit_takes_a_miss_far_under_the_budget():
+    # the same fourth harmonic at -95 dBc misses about that much distortion
+    def fourth(angle):
+        return 1e-5 * numpy.cos(4 * angle + 0.4)
+
+    found = sndr.track_fit(sndr.track_record(known_log(extra=fourth)))
+    assert -100 < found["track_missed_dbc"] < -90
 
 
 @pytest.mark.parametrize("sampled", [lambda x: -x, lambda x: 0.95 * x, lambda x: numpy.roll(x, 1)])

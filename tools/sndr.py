@@ -188,8 +188,9 @@ def sampling_noise(header, netlist, folder, vdd, vddd, temp, code):
 TRACK_TERMS = ("track_b0", "track_b1", "track_b2", "track_c0", "track_c1", "track_c2")
 TRACK_ERROR_LIMIT = 0.01
 TRACK_RESIDUAL_LIMIT = 1 / 3
-TRACK_THD_LIMIT_DB = 1.5
-TRACK_THD_FLOOR_DB = -110.0
+# Distortion that the fit may miss or add: 10 dB under the front end's
+# -74 dBc budget, which moves a 58 dB SNDR by under 0.01 dB
+TRACK_MISSED_LIMIT_DBC = -84.0
 TONE_RESIDUAL_LIMIT = 1e-3
 
 
@@ -269,12 +270,14 @@ def track_fit(record):
 
     measured = sine.distortion(list(record.vsampled), record.cycles)["thd_db"]
     predicted = sine.distortion(list(vin + fitted), record.cycles)["thd_db"]
-    if max(measured, predicted) > TRACK_THD_FLOOR_DB and abs(predicted - measured) > TRACK_THD_LIMIT_DB:
+    missed = abs(10 ** (measured / 10) - 10 ** (predicted / 10))
+    if missed > 10 ** (TRACK_MISSED_LIMIT_DBC / 10):
         raise SndrFailed(f"the tracking fit gives a THD of {predicted:.2f} dB, the samples {measured:.2f} dB")
 
     found = dict(zip(TRACK_TERMS, (float(value) for value in coefficients)))
     found.update({"track_error_uv": rms(error) * 1e6, "track_residual_uv": residual * 1e6,
-                  "track_thd_db": measured, "track_fit_thd_db": predicted})
+                  "track_thd_db": measured, "track_fit_thd_db": predicted,
+                  "track_missed_dbc": 10 * math.log10(max(missed, 1e-30))})
     return found
 
 

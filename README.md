@@ -13,7 +13,7 @@ residue jump.
 The signal path runs across the top and the control path below it.
 
 ```
-VINP,VINN --+-------------------> caparray ----> ota ----+----> VOUTP,VOUTN
+VINP,VINN --+--> bootstrap --> caparray ----> ota ----+----> VOUTP,VOUTN
             |                      ^    ^         ^      |        (to stage 2)
             |                      |    |         +----- cmfb
             v                      |    |
@@ -26,8 +26,9 @@ CLK, RST_N, EN, TRIM[4:0] --> stage1_ctrl --> drivers
 ```
 
 The MDAC is a flip-around stage. In phi1 the input is stored on Cs and Cf
-(0.5 pF each side, bottom-plate sampled) and the comparators latch after the
-sampling instant. In phi2 Cf closes the loop around the OTA and the bottom
+(0.5 pF each side, bottom-plate sampled) through nfet switches whose gates a
+bootstrap circuit holds VDDA above the input, and the comparators latch after
+the sampling instant. In phi2 Cf closes the loop around the OTA and the bottom
 plates of Cs go to VREFP, VREFN or VCM. The OTA is a three-path folded
 cascode: two cross-coupled current-mirror paths (ratios M = N = 2) add to the
 folded path, and a feed-forward capacitor Cc puts a left-half-plane zero on
