@@ -45,11 +45,12 @@ below it.
 
 Every figure below names its run. "Extracted" means the OTA and CMFB drawn
 by layout/core.py and extracted by signoff (capacitance only) with every
-other block as its schematic (kit devices, junction areas, estimated wire
-loads); "schematic" means every block as its schematic; "model" means the
-real-number model of section 8 with parameters from extracted block runs.
-The stage1 run is `signoff run signoff/stage1.toml` in the CI run of commit
-d0686d0 (a fresh clone, `.ci/run`), and the core run `signoff run
+other block, the bootstrap and the sampling array included, as its
+schematic (kit devices, junction areas, estimated wire loads); "schematic"
+means every block as its schematic; "model" means the real-number model of
+section 8 with parameters from extracted block runs. The stage1 run is
+`signoff run signoff/stage1.toml` in the CI run of commit 2406b3c (a fresh
+clone, `.ci/run`, on an 8-core machine), and the core run `signoff run
 signoff/core.toml` in the same CI run. The plots are written from the stage1
 run's folders by doc/plots.py (`make plots`), and the picture of the drawn
 core by layout/plot.py.
@@ -190,64 +191,64 @@ schematic", because the stage is not extracted whole).
      - convert, extracted
    * - Conversion error with mismatch (LSB)
      - 5 samples at tt
-     - 0.51
+     - 0.48
      -
-     - 0.70
+     - 0.60
      - 1.0 max
      - convert, extracted
    * - Residue settling error 40 ns into phi2 (mV)
      - 0.6 V step from reset, 10 MS/s
-     - 0.0035
-     - 0.0035
-     - 0.024
+     - 0.0043
+     - 0.0043
+     - 0.048
      - 0.5 max
      - settle, extracted
    * - Residue 0.5 ns before phi2 (mV)
      - outputs held by the reset phase
-     - 5.95
-     - 9.60
-     - 15.5
+     - 1.20
+     - 1.39
+     - 2.78
      - 50 max
      - settle, extracted
    * - Output CM against VCM, 20 ns and 40 ns into phi2 (mV)
      - 0.6 V steps
-     - 0.91, 1.33
-     - 3.32, 1.68
-     - 6.35, 8.62
+     - 1.67, 1.47
+     - 4.14, 1.79
+     - 14.1, 8.80
      -
      - settle, extracted
    * - Phase margin, differential loop in phi2 (deg)
      - switches and loads in place
      - 78.7
      - 83.2
-     - 87.5
+     - 87.6
      - 60 min
      - loop, extracted
    * - Phase margin, CM loop through the CMFB (deg)
      - switches and loads in place
-     - 85.5
-     - 86.0
+     - 85.6
+     - 86.1
      - 89.6
      - 45 min
      - loop, extracted
    * - Residue jump error after trim (%)
      - both thresholds, code trimmed at 27 C, 1.8 V
-     - 0.0062
-     - 0.0149
+     - 0.0043
+     - 0.0143
      - 0.048
      - 0.2 max
      - trim, extracted
    * - Residue jump error after trim, mismatch (%)
      - 5 samples each at tt and ss_hot
-     - 0.0014
+     - 0.0011
      -
-     - 0.016
+     - 0.068
      - 0.2 max
      - trim, extracted
    * - Residue jump error before trim (%)
      - code 16, jump short
-     - 0.277
-     - 0.310
+     - 0.276
+     - 0.309
      - 0.333
      -
      - trim, extracted
@@ -255,28 +256,28 @@ schematic", because the stage is not extracted whole).
      - D = 0 points
      - 2.0004
      - 2.0009
-     - 2.0020
+     - 2.0021
      -
      - trim, extracted
    * - Wake error, sixth phi2 after EN against steady state (mV)
      - from supply ramp, short power-down, long sleep with CLK stopped
+     - 0.0001
+     - 0.0001
      - 0.0003
-     - 0.0012
-     - 0.0054
      - 1.0 max
      - wake, extracted
    * - Power at 10 MS/s, logic included, references excluded (mW)
      - tt only
      -
-     - 0.87
+     - 0.88
      -
      - 3.6 max
      - power, extracted, controller as kit cells
    * - Power-down current, supplies and reference pins, CLK stopped (uA)
      - 85 C
-     - 0.0024
-     - 0.0039
-     - 0.0156
+     - 0.0071
+     - 0.042
+     - 0.33
      - 2.0 max
      - pdcurrent, extracted, controller as kit cells
    * - Bias start-up to 1 % of final current (ns)
@@ -295,25 +296,204 @@ schematic", because the stage is not extracted whole).
      - offset, schematic
    * - Model against transistors, threshold jump difference (%)
      - same corner and trim code
-     - 0.0001
-     - 0.0004
-     - 0.0018
+     - 0.0003
+     - 0.0003
+     - 0.0022
      - 0.03 max
      - model
+   * - THD at -1 dBFS, harmonics 2 to 5 of the unquantised rebuild (dBc)
+     - 4.84 MHz, 10 MS/s, 64 conversions, code 19, no device noise
+     - -80.9
+     - -79.8
+     - -76.6
+     - -70 max
+     - sine, extracted
+   * - Bootstrap and input-switch device voltage, worst terminal pair (V)
+     - ff_cold only, input at both ends of its range
+     -
+     -
+     - 1.957
+     - 1.98 max
+     - stress, extracted
    * - Settling error at 20 MS/s, 20 ns into phi2 (mV, stretch)
      - 0.6 V step from reset
-     - 0.036
-     - 0.199
-     - 4.95
+     - 0.040
+     - 0.040
+     - 4.13
      - 0.5 max, missed
      - settle, extracted
    * - SNDR at -1 dBFS near Nyquist, ideal 9-bit back end (dB, stretch)
-     - 4.978 MHz, 4096 samples, noise estimated from kT/C and .noise
-     - 58.28
-     - 58.32
-     - 59.12
+     - 4.978 MHz, 4096 samples, front end's tracking error, noise estimated from kT/C and .noise
+     - 58.26
+     - 58.27
+     - 59.04
      - 58 min
      - sndr, model
+   * - SNDR of the sine record, ideal 9-bit back end (dB, stretch)
+     - 4.84 MHz, 10 MS/s, no device noise
+     - 59.86
+     - 59.95
+     - 60.25
+     - 58 min
+     - sine, extracted
+   * - THD at -1 dBFS at 20 MS/s (dBc, stretch)
+     - 9.69 MHz, ss_cold and tt only
+     - -74.9
+     - -74.9
+     - -62.5
+     - -70 max, missed
+     - sine, extracted
+   * - SNDR at -1 dBFS at 20 MS/s, ideal 9-bit back end (dB, stretch)
+     - 9.69 MHz, ss_cold and tt only
+     - 57.56
+     - 60.53
+     - 60.53
+     - 58 min, missed
+     - sine, extracted
+
+3.3 Sampling
+------------
+
+Each input switch is a single lvt nfet (w = 10 um, l = 0.15 um), one for Cs
+and one for Cf on each side, and one bootstrap circuit a side drives the
+gates of both. In the hold phase the bootstrap charges its 1.2 pF boost
+capacitor to VDDA and holds the switch gates at VSSA through a cascode in an
+isolated p-well. When phi1 rises, the capacitor's bottom plate is switched
+to the input and its top plate to the gates, so the gates sit about VDDA
+above the input for the whole phase and the on-resistance no longer follows
+the signal. The gate load, the two switches with the bootstrap's own input
+device and wiring, is about 0.11 pF, about a tenth of the boost capacitor,
+so charge sharing takes under 10 % of the gate drive. In the stress bench
+of the stage1 run at ff_cold (1.89 V) the gates settle at 2.86 V on a
+1.15 V input and at 2.28 V on 0.55 V, 1.71 V and 1.73 V above the input.
+The bottom plate of the capacitor is released from VSSA only after the
+gates have risen, through a slow inverter, so that it is not pulled below
+VSSA at the start of the phase (design notes, 14.2 and 14.3).
+
+Sampling stays bottom-plate. The summing-node switches open at the fall of
+phi1e, one slot before the input switches open at the fall of phi1, so the
+charge of the input switches does not enter the sampled value. In
+power-down the bootstrap holds the switch gates at VSSA and keeps its
+capacitor charged, and the switches XNHSP, XNHFP, XNHSN and XNHFN hold the
+Cs and Cf bottom plates at VCM. Each trim plate is then held through its
+bit switch to a Cs plate or to VCM, and the fixed trim units sit on the Cf
+plates.
+
+The sine bench converts 64 conversions of a coherent -1 dBFS tone of 31
+cycles (4.84 MHz at 10 MS/s, 9.69 MHz at 20 MS/s) on the whole stage, with
+the controller in ngspice and no device noise. THD is taken over harmonics
+2 to 5 of the unquantised rebuild (D Vref + Vres) / 2, and SNDR of the
+rebuild through an ideal 9-bit back end. The bench runs at code 19, the
+trimmed code of tt and ss, which leaves the jump about 0.05 % short at
+ff_cold, where the trim chooses 20. The table gives the sine bench of the
+stage1 run (extracted OTA and CMFB, bootstrap and array schematic). The
+last two columns are the same bench on the landed stage, whose input
+switches were lvt transmission gates driven from VDDD (circuits of commit
+ff4bc57, design notes, 14.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 10 10 12 12
+
+   * - Corner, rate
+     - THD (dBc)
+     - HD2 (dBc)
+     - HD3 (dBc)
+     - SFDR (dBc)
+     - SNDR (dB)
+     - THD, transmission gates (dBc)
+     - SNDR, transmission gates (dB)
+   * - tt, 10 MS/s
+     - -79.8
+     - -86.5
+     - -83.4
+     - 83.2
+     - 59.95
+     - -65.8
+     - 58.5
+   * - ss_hot, 10 MS/s
+     - -76.6
+     - -85.5
+     - -78.1
+     - 78.1
+     - 60.23
+     - -69.9
+     - 60.5
+   * - ss_cold, 10 MS/s
+     - -80.9
+     - -86.2
+     - -87.7
+     - 84.2
+     - 59.86
+     - -56.4
+     - 54.0
+   * - ff_cold, 10 MS/s
+     - -77.1
+     - -87.4
+     - -79.1
+     - 79.1
+     - 60.25
+     - -72.9
+     - 60.3
+   * - tt, 20 MS/s
+     - -74.9
+     - -84.6
+     - -76.1
+     - 76.1
+     - 60.53
+     - -60.5
+     - 57.6
+   * - ss_cold, 20 MS/s
+     - -62.5
+     - -82.9
+     - -64.5
+     - 64.5
+     - 57.56
+     - -48.7
+     - 47.6
+
+At 10 MS/s every corner meets the -70 dBc of the sine_thd row, by 6.6 dB at
+ss_hot, where the array alone tracks the tone with -82.4 dBc of THD (the
+sndr bench's tracking run, section 8.4). The ss_cold record at 20 MS/s
+reads -62.5 dBc, mostly the third and fifth harmonics (HD5 -67.0 dBc). This
+is the amplifier's settling at 20 MS/s (4.13 mV at ss_cold, section 11),
+not sampling. In the stage1 run the array alone tracks at ss_cold with
+-93.2 dBc of THD at 10 MS/s (section 8.4). The stage1 run holds no tracking
+run at 20 MS/s. A `signoff sim` of the track bench at ss_cold and 20 MS/s on
+the circuits of commit 2406b3c (schematic array and bootstrap) gives
+-92.6 dBc. The 20 MS/s rows gate nothing until the 20 MS/s mode exists.
+
+.. image:: sine.png
+   :alt: Spectrum of the sine record at the corner of the worst THD
+
+The figure shows the unquantised rebuild of the sine record at ss_hot, the
+corner of the worst THD at 10 MS/s, from the sine bench of the stage1 run
+(transistors, extracted OTA and CMFB, no device noise).
+
+The bootstrap_stress row takes the worst gate-source, gate-drain,
+drain-source and source or drain junction voltage of every device of both
+bootstraps and of the input switches, over five conversions of the stress
+bench with each input at both ends of its range, at ff_cold only, which
+gives the highest boosted gate and the sharpest edges. Gate to body counts
+only while the channel is off, since a conducting nfet whose gate rides
+VDDA above its input has up to 2.9 V from gate to body across its channel.
+The stage1 run gives 1.957 V against 1.98 V. The devices nearest to the
+limit are the refill pfet MCH (gate to source) and the hold cascode MCS
+(gate to drain), both between the switch gates and VDDA when the gates dip
+67 mV below VSSA as phi1 rises, and then the delay inverter of the bottom
+plate's release (PH1 and PH2, 1.948 V), whose node dips below VSSA at the
+same edge.
+
+The stress bench also prints the highest n-well voltage to the substrate
+(well_v), 3.04 V at ff_cold. It comes from the pfets whose wells sit on the
+capacitor's top plate (MCH, MPS and MOF), which rides VDDA above the input.
+The 3.04 V is the bench's first conversion, which starts awake with the
+capacitor and the gates already VDDA above the input. In steady conversion,
+after the charge is shared with the gates, the top plate reaches 2.86 V. The
+row does not judge it, because the rule covers the terminals of the 1.8 V
+devices and the well junction to the substrate is none of them. The netlist
+holds no diodes of these wells, so their junction leakage is not simulated
+either, and no bench of the stage1 run checks the junction's rating.
 
 4. Timing
 =========
@@ -361,14 +541,15 @@ specified 40 ns into phi2. The controller's own timing is in section 10.
 
 EN low clears the controller at once, without a clock, and powers the analog
 down: the bias gates go to their rails, the ladder's switch opens, the
-summing nodes and the outputs are held, and READY and DVALID fall. CLK may
+input switch gates are held low with the Cs and Cf bottom plates at VCM,
+the summing nodes and the outputs are held, and READY and DVALID fall. CLK may
 stop at any time after EN falls. EN high is synchronised in two CLK edges and
 the first conversion starts at once. The CMFB is preset in phi1 of each of
 the first five conversions, the last after the bias has started, and READY
 rises at the end of the sixth amplify phase.
 
-The figures below come from the stage1 run (extracted core) and from the
-logic bench (controller RTL with the model in Icarus).
+The figures below come from the stage1 run (extracted OTA and CMFB) and
+from the logic bench (controller RTL with the model in Icarus).
 
 .. list-table::
    :header-rows: 1
@@ -395,14 +576,14 @@ logic bench (controller RTL with the model in Icarus).
      - 6
      - conversions
    * - Residue of the sixth phi2 against steady state (wake)
+     - 0.0001
+     - 0.0001
      - 0.0003
-     - 0.0012
-     - 0.0054
      - mV
    * - Current in power-down at 85 C, CLK stopped (pdcurrent)
-     - 0.0024
-     - 0.0039
-     - 0.0156
+     - 0.0071
+     - 0.042
+     - 0.33
      - uA
 
 The wake bench covers three cases in one transient: a supply ramp with EN
@@ -410,6 +591,9 @@ high, EN low for 300 ns with CLK running, and a sleep of 20 us with CLK
 stopped two edges after EN falls. The logic bench also drops EN in phi1, in
 phi2 with CLK stopped and as a 3 ns pulse, and checks that the controller
 clears at once and restarts cleanly each time.
+
+The power-down current is largest at ff_cold, where 0.32 uA of the 0.33 uA
+is drawn from VDDA (pdcurrent, stage1 run).
 
 6. Trim
 =======
@@ -425,10 +609,9 @@ each code step moves the jump by the LSB in the table below.
 
 `make trim` runs the trim bench at 27 C and 1.8 V for every process corner
 and mismatch sample and writes the codes to build/trim/codes.txt. The codes
-below are those of the trim bench in the stage1 run, and `make trim` on
-commit df66dca (same circuits) wrote the same codes and errors. ss_hot and
-ss_cold share the ss process and therefore search alike. The LSB is the model bench's
-ratio step at each corner (extracted core, 27 C, 1.8 V).
+below are those of the trim bench in the stage1 run (extracted OTA and
+CMFB). ss_hot and ss_cold share the ss process and therefore search alike.
+The LSB is the model bench's ratio step at each corner (27 C, 1.8 V).
 
 .. list-table::
    :header-rows: 1
@@ -441,23 +624,23 @@ ratio step at each corner (extracted core, 27 C, 1.8 V).
      - LSB per code (%)
    * - tt
      - 19
-     - 20, 19, 19, 19, 19
-     - 0.0149
+     - 19, 19, 19, 19, 19
+     - 0.0143
      - 0.0988
    * - ss (ss_hot)
      - 19
-     - 20, 19, 19, 19, 19
-     - 0.0062
+     - 19, 18, 19, 18, 19
+     - 0.0043
      - 0.1020
    * - ss (ss_cold)
      - 19
      -
-     - 0.0286
+     - 0.0297
      - 0.1020
    * - ff (ff_cold)
      - 20
      -
-     - 0.0476
+     - 0.0478
      - 0.0954
 
 .. image:: trim.png
@@ -539,15 +722,16 @@ the unity-gain frequency into the load 2.0 to 2.2 times, at a cost of 16 to
 19 degrees of open-loop phase margin. The currents were matched at tt and
 drift by up to 3.9 % at the other corners, because the reference's sink
 mirror tracks the corner differently from the OTA's mirrors. In the stage's
-own feedback loop (beta about 0.39) the three-path OTA keeps 78.7 to 87.5
+own feedback loop (beta about 0.39) the three-path OTA keeps 78.7 to 87.6
 degrees of phase margin (section 3.2).
 
 The gain comes at a price in noise, because the mirror paths copy the
 noise current of the diodes M3 to the outputs with the gain M + N that they
-give the signal. The noise bench (`signoff sim signoff/stage1.toml noise`,
-commit ef4b41e, extracted core) freezes the MDAC in phi2 and integrates
-.noise across the stage 2 capacitors from 1 kHz to 10 GHz. ngspice has no
-periodic noise analysis, so this is an estimate.
+give the signal. The noise deck (benches/noise.sp), which the sndr bench of
+the stage1 run runs at each corner with the extracted OTA and CMFB, freezes
+the MDAC in phi2 and integrates .noise across the stage 2 capacitors from
+1 kHz to 10 GHz. ngspice has no periodic noise analysis, so this is an
+estimate.
 
 .. list-table::
    :header-rows: 1
@@ -558,20 +742,20 @@ periodic noise analysis, so this is an estimate.
      - Input-referred (uV rms)
      - Last decade of the power (%)
    * - tt
-     - 590
-     - 295
+     - 591.2
+     - 295.6
      - 0.97
    * - ss_hot
-     - 589
-     - 295
+     - 589.8
+     - 294.9
      - 0.55
    * - ss_cold
-     - 463
-     - 231
+     - 463.1
+     - 231.6
      - 0.36
    * - ff_cold
-     - 564
-     - 282
+     - 564.5
+     - 282.3
      - 1.31
 
 The plan allowed 95 uV at the input for the amplify phase. About 95 % of the
@@ -636,7 +820,8 @@ of it that one refresh removes (0.5, the capacitor ratio of the CMFB) are
 design values.
 
 The parameters below come from the model bench of the stage1 run
-(extracted core), each at its corner's supply, temperature and trim code.
+(extracted OTA and CMFB), each at its corner's supply, temperature and trim
+code.
 
 .. list-table::
    :header-rows: 1
@@ -654,19 +839,19 @@ The parameters below come from the model bench of the stage1 run
      - 20
    * - r = Cs_eff / Cf at that code
      - 1.00296
-     - 1.00308
-     - 1.00308
-     - 1.00381
+     - 1.00306
+     - 1.00306
+     - 1.00382
    * - dr per code (%, at 27 C, 1.8 V)
      - 0.0988
      - 0.1020
      - 0.1020
      - 0.0954
    * - beta
-     - 0.392
-     - 0.395
-     - 0.397
-     - 0.390
+     - 0.393
+     - 0.400
+     - 0.406
+     - 0.389
    * - A at residue -0.1 and +0.1 V
      - 2437, 2437
      - 1924, 1924
@@ -674,7 +859,7 @@ The parameters below come from the model bench of the stage1 run
      - 2910, 2910
    * - A at residue -0.2 and +0.2 V (the jump points)
      - 2417, 2417
-     - 1879, 1879
+     - 1878, 1875
      - 2702, 2702
      - 2901, 2901
    * - A at residue -0.6 and +0.6 V
@@ -683,35 +868,35 @@ The parameters below come from the model bench of the stage1 run
      - 2543, 2543
      - 2782, 2782
    * - Vinj (uV)
-     - -1.70
-     - -0.77
-     - 2.83
-     - -2.28
+     - -1.81
+     - -1.48
+     - 1.78
+     - -2.35
    * - delay, tau (ns)
-     - 1.02, 2.33
-     - 0.42, 3.44
-     - 0.95, 2.96
-     - 1.88, 1.18
+     - 0.86, 2.50
+     - 0.47, 3.52
+     - 0.77, 3.12
+     - 1.39, 1.48
    * - Slew rate (V/ns)
      - 0.240
-     - 0.177
-     - 0.087
      - 0.170
+     - 0.085
+     - 0.179
    * - CM dip of a 0.6 V step at 10 ns (mV), tau_cm (ns)
-     - -21.0, 4.04
-     - -23.8, 6.24
-     - -57.9, 6.31
-     - -18.0, 2.37
+     - -23.5, 4.27
+     - -26.6, 6.40
+     - -60.3, 6.31
+     - -19.6, 2.44
    * - CM against VCM in steady conversion (mV)
-     - -1.93
-     - -1.40
-     - 8.94
+     - -2.03
      - -1.62
+     - 8.87
+     - -1.72
    * - cm_coupling (per V of residue and V of CM)
-     - 0.0157
-     - 0.0008
-     - -0.0026
-     - 0.0240
+     - 0.0214
+     - 0.0203
+     - -0.0050
+     - 0.0255
    * - bias_start (ns)
      - 124
      - 141
@@ -726,6 +911,8 @@ The parameters below come from the model bench of the stage1 run
 A at tt, 2417 to 2437 over residues of 0.1 to 0.2 V (67.7 dB), lies within
 3 % of the OTA open-loop bench's 67.5 dB between -0.3 and +0.3 V (ota_open,
 `signoff sim` at tt, extracted OTA), which takes the gain without the array.
+The sndr bench adds the six coefficients of the front end's tracking error
+(section 8.4).
 
 At tt the 0.6 V step reaches 5 % of its final value as fast as linear
 settling with tau does, so the slew rate given is the smallest that does not
@@ -750,37 +937,39 @@ temperature, and compares the threshold jumps. The row allows 0.03 %.
    * - tt
      - 19
      - -0.0145 / -0.0145
-     - -0.0149 / -0.0148
-     - 0.0004
+     - -0.0142 / -0.0143
+     - 0.0003
    * - ss_hot
      - 19
-     - -0.0044 / -0.0044
-     - -0.0060 / -0.0062
-     - 0.0018
+     - -0.0053 / -0.0053
+     - -0.0040 / -0.0043
+     - 0.0013
    * - ss_cold
      - 19
-     - +0.0276 / +0.0276
-     - +0.0286 / +0.0283
-     - 0.0010
+     - +0.0274 / +0.0274
+     - +0.0295 / +0.0297
+     - 0.0022
    * - ff_cold
      - 20
      - +0.0475 / +0.0475
-     - +0.0476 / +0.0474
-     - 0.0001
+     - +0.0478 / +0.0478
+     - 0.0003
 
 The model finds the same codes as the transistor trim bench at every corner.
 With the planted bias fault (tests/faults/bias_half_core.patch, half the
-bias current) applied to a copy, the model bench at tt gives 0.06 %, because
+bias current) applied to a copy, the model bench at tt gave 0.06 %, because
 the weaker OTA's D steps settle less than the model's single time constant
-says; the settling row catches that fault at ss_cold.
+says. The settling row catches that fault at ss_cold, 4.39 mV in the fault
+run of the stage1 run.
 
 .. image:: settling.png
    :alt: Largest step at ss_cold, transistors against the model
 
 The figure shows the largest step (0.6 V from reset) at ss_cold, from the
-model bench's block run, against the model with that run's parameters. The
-transistors ring after slewing (6 mV of overshoot near 15 ns) and the model
-does not; both are within 0.02 mV of the final value at 40 ns.
+model bench's block run in the stage1 run, against the model with that
+run's parameters. The transistors ring after slewing (5 mV of overshoot
+near 16 ns) and the model does not. Both are within 0.01 mV of the final
+value at 40 ns.
 
 .. image:: loop_gain.png
    :alt: Differential and CM loop gains at every corner
@@ -792,59 +981,101 @@ voltage and current injection by Middlebrook's formula.
 --------
 
 The sndr bench takes the model's parameters as the model bench does, adds
-the noise, and converts a -1 dBFS sine at 4.978 MHz (2039 cycles in 4096
-conversions, coherent) with an ideal 9-bit back end over +/-Vref on the
-residue. The input is rebuilt as (D Vref + Q(Vres)) / 2. The noise is an
-estimate, since ngspice has no periodic noise analysis and its devices are
-silent in transient: kT/C of sampling, with C the capacitance that the input
-charges through the top-plate switches in phi1 (an AC run of the array at
-the corner, which counts the trim section at full weight; design notes,
-12.2), and the noise bench's amplify-phase .noise referred to the input. Their root-sum-square is drawn as one seeded normal sample at
-each sampling instant. The later stages' own noise is not counted.
+the front end's tracking error and the noise, and converts a -1 dBFS sine
+at 4.978 MHz (2039 cycles in 4096 conversions, coherent) with an ideal 9-bit
+back end over +/-Vref on the residue. The input is rebuilt as
+(D Vref + Q(Vres)) / 2.
+
+The tracking error comes from a run of the array with its bootstraps and
+drivers alone (benches/track.sp, schematic, no amplifier) at the corner, on
+a -1 dBFS tone of 31 cycles in 64 conversions at 10 MS/s. The bench fits
+the sampled value's error as::
+
+   e = (b0 + b1 x + b2 x^2) x' + (c0 + c1 x + c2 x^2) x''
+
+with x the input, x' and x'' its first and second derivatives, and the model
+adds e to the input at the fall of phi1e. The slope term b0 is a lag of 51
+to 75 ps. The fit holds the second and third harmonics but not the fourth
+and fifth, so the bench fails a fit that misses or adds more than -84 dBc of
+distortion against the run's own samples. The worst miss is -90.5 dBc at
+ff_cold.
+
+The noise is an estimate, since ngspice has no periodic noise analysis and
+its devices are silent in transient. Sampling noise is kT/C of both summing
+nodes, sqrt(2 k T C_node) / C_in, where C_node is the whole capacitance at
+the summing node and C_in the part of it through which the input charges
+the node, both from an AC run of the array at the corner and code. The
+amplify-phase noise is the noise deck's .noise of the MDAC in phi2 referred
+to the input (section 7). That deck integrates across stage 2's sampling
+capacitors through stage 2's own switch, so the total holds this stage's
+sampling and amplify noise and stage 2's sampling noise, and no noise of
+the later stages. The root-sum-square of the two is drawn as one seeded
+normal sample at each sampling instant.
+
+The table gives the sndr bench of the stage1 run at each corner. SNDR with
+ideal sampling leaves out both the tracking error and the noise, and the
+noiseless SNDR has the tracking error only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 10 7 13 10 10 10 10 10 10 10
 
    * - Corner
      - Code
-     - Sampling noise, kT/C (uV rms)
-     - Amplify-phase noise, input-referred (uV rms)
+     - C_node, C_in (pF)
+     - Sampling noise (uV rms)
+     - Amplify noise, input-referred (uV rms)
      - Total (uV rms)
+     - Tracking THD (dBc)
+     - SNDR, ideal sampling (dB)
      - SNDR, noiseless (dB)
      - SNDR (dB)
    * - tt
      - 19
-     - 80.3 (1.287 pF)
-     - 295.2
-     - 306.0
+     - 1.044, 1.016
+     - 91.6
+     - 295.6
+     - 309.5
+     - -92.9
      - 60.84
-     - 58.32
+     - 60.85
+     - 58.27
    * - ss_hot
      - 19
-     - 82.2 (1.463 pF)
-     - 294.5
-     - 305.8
-     - 60.97
-     - 58.28
+     - 1.190, 1.161
+     - 93.5
+     - 294.9
+     - 309.3
+     - -82.4
+     - 60.96
+     - 60.93
+     - 58.26
    * - ss_cold
      - 19
-     - 66.2 (1.471 pF)
-     - 231.4
-     - 240.6
-     - 60.85
-     - 59.12
+     - 1.190, 1.161
+     - 75.4
+     - 231.6
+     - 243.5
+     - -93.2
+     - 60.84
+     - 60.83
+     - 59.04
    * - ff_cold
      - 20
-     - 76.3 (1.106 pF)
-     - 281.9
-     - 292.0
+     - 0.909, 0.883
+     - 86.7
+     - 282.3
+     - 295.3
+     - -87.1
      - 60.83
-     - 58.46
+     - 60.81
+     - 58.47
 
-Without noise the model comes within 0.2 dB of an ideal 10-bit converter at
--1 dBFS (61.0 dB). With the estimated noise it meets the stretch row of
-58 dB at every corner, by 0.28 dB at ss_hot.
+With ideal sampling and no noise the model comes within 0.2 dB of an ideal
+10-bit converter at -1 dBFS (61.0 dB), and the tracking error costs at most
+0.03 dB. With the estimated noise the model meets the stretch row of 58 dB
+at every corner, by 0.26 dB at ss_hot. The amplify phase holds about 90 %
+of the noise power.
 
 .. image:: spectrum.png
    :alt: Output spectrum of the model at tt
@@ -853,10 +1084,11 @@ Without noise the model comes within 0.2 dB of an ideal 10-bit converter at
 =========
 
 The OTA and the CMFB are drawn by layout/core.py, a short klayout.db script,
-and extracted by signoff with capacitance only. The other blocks are
-schematics with junction areas and estimated wire loads. The figures below
+and extracted by signoff with capacitance only. The other blocks, the
+bootstrap and the sampling array among them, are schematics with junction
+areas and estimated wire loads. The figures below
 come from the core run (`signoff run signoff/core.toml`, the CI run of
-commit d0686d0) and from layout/coupling.py on its extracted OTA.
+commit 2406b3c) and from layout/coupling.py on its extracted OTA.
 
 .. list-table::
    :header-rows: 1
@@ -935,9 +1167,10 @@ pass with no failed check and no unknown output.
 11. Not met
 ===========
 
-Every binding row of the specification is met at every corner. The items
-below are not. The first three stand in signoff/pending with their best
-figures, and the last is a reported figure that gates nothing.
+Every binding row of the specification and every project row is met at
+every corner. The items below are not. The first four stand in
+signoff/pending with their best figures (the 20 MS/s sine as two entries),
+and the last is a reported figure that gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -947,21 +1180,29 @@ figures, and the last is a reported figure that gates nothing.
      - Figure
      - Reason
    * - Settling at 20 MS/s (stretch)
-     - 4.95 mV at ss_cold and 1.06 mV at ss_hot against 0.5 mV, 20 ns into
-       phi2; met at tt (0.20 mV) and ff_cold (0.036 mV); stage1 run,
-       extracted core
+     - 4.13 mV at ss_cold and 1.57 mV at ss_hot against 0.5 mV, 20 ns into
+       phi2, met at tt (0.040 mV) and ff_cold (0.046 mV), stage1 run,
+       extracted
      - The CM loop and the slewing of the largest step take most of the
        22.5 ns phase at the slow corners. One attempt, twice the OTA current,
-       is recorded in doc/settling_20msps.rst and was not adopted.
+       is recorded in "Attempts at the 20 MS/s settling row" and was not
+       adopted.
+   * - THD and SNDR of the sine at 20 MS/s (stretch)
+     - -62.5 dBc and 57.56 dB at ss_cold against -70 dBc and 58 dB, met at
+       tt (-74.9 dBc, 60.53 dB), stage1 run, extracted
+     - The amplifier does not settle at 20 MS/s at ss_cold (the item
+       above), while the array alone tracks at -92.6 dBc there
+       (section 3.3). The rows gate nothing until the 20 MS/s mode exists.
    * - Noise of the amplify phase against the plan's budget
-     - 231 to 295 uV rms input-referred against the plan's 95 uV (noise
-       bench, extracted core); the SNDR stretch row is still met
+     - 231.6 to 295.6 uV rms input-referred against the plan's 95 uV (sndr
+       bench of the stage1 run, extracted). The SNDR stretch row is still
+       met, 58.26 dB worst, with the front end's tracking error included.
      - The mirror paths of the three-path OTA carry the noise of the M3
        diodes to the outputs with the signal's gain (design notes, 12).
    * - Pole placement of the plan
      - Z pole about 3.9 times, Y pole 5.4 times and the mirror doublet 1.5
        times the loop crossover against 6 times (schematic estimates at tt of
-       the first landing)
+       the first landing, not recomputed on the extracted OTA)
      - Phase margin (78.7 deg worst) and settling are met.
    * - Controller at 20 MS/s (reported only)
      - -1.88 ns of setup slack at 400 MHz (flow bench)

@@ -512,7 +512,8 @@ crossing was added as a row.
    2.17 V from gate to source at ff_cold (stress bench). BOT is now held
    until G has risen, through a slow inverter (HD), and PG is discharged to
    VSSA through MKD during the same window, not into BOT. The worst device
-   voltage fell to 2.00 V, then to 1.95 V with MBD twice as wide.
+   voltage fell to 2.00 V, then to 1.95 V with MBD twice as wide, and reads
+   1.957 V in the stage1 run of the CI run of 2406b3c.
 
 14.3 Kick on the delay node
    The slow inverter that delays BOT's release had only its own 1 fF, and
@@ -552,3 +553,11 @@ crossing was added as a row.
    misses or adds, at -84 dBc, 10 dB under the front end's budget of
    -74 dBc, where it moves a 58 dB SNDR by under 0.01 dB; the bench prints
    it as track_missed_dbc.
+
+14.7 Leakage of the pass device in power-down
+   In power-down the bootstrap keeps TOP at VDDA and G at VSSA, so the pass
+   pfet MPS stands off with the whole supply across it. At w = 8 um and
+   l = 0.15 um it raised the power-down current at ff and 85 C from
+   0.016 uA to 0.91 uA (pdcurrent, `signoff sim` at ff_cold). At l = 0.25 um
+   and w = 10 um it is 0.33 uA, within the 2 uA limit and the plan's
+   0.6 uA of analog leakage.

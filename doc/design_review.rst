@@ -286,7 +286,7 @@ supply ramp) are built in later steps and are not listed here yet.
        capacitors), and no later stage.
      - tests/test_sndr.py: 1 pF of each reads 91.0 uV at 300 K, 1.15 pF
        against 1 pF reads 97.6 uV, a factor of 2 in either capacitance is
-       caught. sndr bench: C_node 1.04 to 1.19 pF, C_in 1.02 to 1.16 pF.
+       caught. sndr bench: C_node 0.91 to 1.19 pF, C_in 0.88 to 1.16 pF.
    * - X2
      - THD from a 64-conversion coherent record rebuilt with an ideal 9-bit
        back end reads about -71 dBc on an ideal stage, so a perfect front

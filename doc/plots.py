@@ -196,8 +196,8 @@ def sine_spectrum(runs, output):
     for order, where in sine.harmonic_bins(taken.cycles, taken.count).items():
         axes.annotate(f"H{order}", (frequency[where], 10 * numpy.log10(power[where] + 1e-30)),
                       textcoords="offset points", xytext=(0, 6), ha="center", fontsize=7)
-    finish(figure, axes, (-160, 10), f"Transistors at {corner}, -1 dBFS at 4.84 MHz, unquantised rebuild: "
-           f"THD {thd:.1f} dBc (sine bench)", output / "sine.png")
+    finish(figure, axes, (-160, 10), f"Transistors at {corner}, -1 dBFS, 4.84 MHz, unquantised rebuild: "
+           f"THD {thd:.1f} dBc (sine)", output / "sine.png")
 
 
 def main(argv):

@@ -37,67 +37,96 @@ section III.B.
 
 ## 2. Results
 
-The datasheet, doc/datasheet.rst, holds the ports, the electrical
-characteristics over the corners, timing, power-down and wake-up, the trim
+The datasheet holds the ports, the electrical characteristics over the
+corners, the sampling front end, timing, power-down and wake-up, the trim
 procedure and codes, the three-path OTA against a plain folded cascode, the
 real-number model with its parameters and agreement, the layout, the
 controller's flow results and what is not met, with its plots.
 
-The figures below come from the CI run of commit d0686d0 (section 8): one
+The figures below come from the CI run of commit 2406b3c (section 8): one
 `signoff run signoff/stage1.toml` and one `signoff run signoff/core.toml`,
 at the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high),
 ss_cold (1.71 V, -40 C, res and cap high) and ff_cold (1.89 V, -40 C, res
 and cap low). In both runs the OTA and the CMFB are the cells drawn by
 layout/core.py and extracted by signoff (capacitance only); every other
-block is its schematic netlist (hand-written SPICE, kit devices, junction
-areas, estimated wire loads). signoff's table says "met on the schematic"
-for these rows because the stage is not extracted whole. The model rows come
-from the real-number model with parameters from extracted block runs, and
-the logic and flow rows from Icarus and OpenROAD. Both runs ended SIGNOFF
-PASS; signoff/pending lists the stretch row and the plan targets still
-missed.
+block, the bootstrap and the sampling array included, is its schematic
+netlist (hand-written SPICE, kit devices, junction areas, estimated wire
+loads). signoff's table says "met on the schematic" for these rows because
+the stage is not extracted whole. The model rows come from the real-number
+model with parameters from extracted block runs, and the logic and flow
+rows from Icarus and OpenROAD. Both runs ended SIGNOFF PASS; signoff/pending
+lists the stretch rows and the plan targets still missed.
 
 | Row | Limit | Worst | Where | Range over corners | Run |
 |---|---|---|---|---|---|
 | convert_typical (input rebuilt from D and residue, error from best-fit line) | at most 1 LSB | 0.53 LSB | tt | | stage1 |
 | convert | at most 1 LSB | 0.57 LSB | ff_cold | 0.47 to 0.57 | stage1 |
-| settling, 40 ns into phi2 after a 0.6 V step, 10 MS/s | at most 0.5 mV | 0.024 mV | ss_cold | 0.0035 to 0.024 | stage1 |
-| phase_margin, differential loop in phi2 | at least 60 deg | 78.7 deg | ff_cold | 78.7 to 87.5 | stage1, core |
-| cm_phase_margin, CM loop through the CMFB | at least 45 deg | 85.5 deg | ff_cold | 85.5 to 89.6 | stage1 |
-| jump_trimmed, residue jump after trim | at most 0.2 % | 0.048 % | ff_cold | 0.006 to 0.048 | stage1 |
-| jump_trimmed_mismatch, 5 samples at tt and ss_hot | at most 0.2 % | 0.016 % | ss_hot sample 1 | 0.0014 to 0.016 | stage1 |
-| wake, sixth phi2 after EN against steady state, worst of three cases | at most 1 mV | 0.0054 mV | ss_hot | 0.0003 to 0.0054 | stage1 |
-| power at 10 MS/s, logic as kit cells | at most 3.6 mW | 0.87 mW | tt | | stage1 |
-| powerdown_current at 85 C, supplies and reference pins | at most 2 uA | 0.016 uA | ff_cold | 0.002 to 0.016 | stage1 |
+| settling, 40 ns into phi2 after a 0.6 V step, 10 MS/s | at most 0.5 mV | 0.048 mV | ss_cold | 0.0043 to 0.048 | stage1 |
+| phase_margin, differential loop in phi2 | at least 60 deg | 78.7 deg | ff_cold | 78.7 to 87.6 | stage1, core |
+| cm_phase_margin, CM loop through the CMFB | at least 45 deg | 85.6 deg | ff_cold | 85.6 to 89.6 | stage1 |
+| jump_trimmed, residue jump after trim | at most 0.2 % | 0.048 % | ff_cold | 0.0043 to 0.048 | stage1 |
+| jump_trimmed_mismatch, 5 samples at tt and ss_hot | at most 0.2 % | 0.068 % | ss_hot sample 4 | 0.0011 to 0.068 | stage1 |
+| wake, sixth phi2 after EN against steady state, worst of three cases | at most 1 mV | 0.0003 mV | ff_cold | 0.0001 to 0.0003 | stage1 |
+| power at 10 MS/s, logic as kit cells | at most 3.6 mW | 0.88 mW | tt | | stage1 |
+| powerdown_current at 85 C, supplies and reference pins | at most 2 uA | 0.33 uA | ff_cold | 0.0071 to 0.33 | stage1 |
 | bias_startup | at most 200 ns | 141 ns | ss_hot | 104 to 141 | stage1 |
-| model_jump, threshold jump of the model against the transistors (model) | at most 0.03 % | 0.0018 % | ss_hot | 0.0001 to 0.0018 | stage1 |
+| model_jump, threshold jump of the model against the transistors (model) | at most 0.03 % | 0.0022 % | ss_cold | 0.0003 to 0.0022 | stage1 |
 | logic_bench, failed checks of the controller bench around the model | 0 | 0 | | | stage1 |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | | stage1 |
 | flow_routing, detailed-route violations of the controller | 0 | 0 | | | stage1 |
 | flow_setup, worst of slow and fast with 5 % derate, 200 MHz | at least 0 ns | 0.50 ns | | | stage1 |
 | flow_hold, worst of slow and fast with 5 % derate | at least 0 ns | 0.137 ns | | | stage1 |
-| convert_mismatch (project row), 5 samples at tt | at most 1 LSB | 0.70 LSB | tt sample 1 | 0.51 to 0.70 | stage1 |
+| convert_mismatch (project row), 5 samples at tt | at most 1 LSB | 0.60 LSB | tt sample 1 | 0.48 to 0.60 | stage1 |
 | comparator_offset_high and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | -38.5 mV | tt | -38.5 to +30.1 | stage1 |
 | comparator_offset_low and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | +41.9 mV | tt | -38.1 to +41.9 | stage1 |
-| reset_residue (project row), residue 0.5 ns before phi2 | at most 50 mV | 15.5 mV | ss_hot | 5.95 to 15.5 | stage1 |
+| reset_residue (project row), residue 0.5 ns before phi2 | at most 50 mV | 2.78 mV | ss_hot | 1.20 to 2.78 | stage1 |
+| sine_thd (project row), THD of a -1 dBFS tone at 4.84 MHz, harmonics 2 to 5 of the unquantised rebuild, whole stage in transistors without device noise, 10 MS/s | at most -70 dBc | -76.6 dBc | ss_hot | -80.9 to -76.6 | stage1 |
+| bootstrap_stress (project row), worst gate-source, gate-drain, drain-source or junction voltage of a bootstrap or input-switch device, input at both ends of its range | at most 1.98 V | 1.957 V | ff_cold | ff_cold only | stage1 |
 | jump_untrimmed at code 16 (reported) | none | 0.33 % | | 0.28 to 0.33, jump short | stage1 |
-| slope_gain after trim (reported) | none | 2.0020 | | 2.0004 to 2.0020 | stage1 |
-| settling_20msps (stretch) | at most 0.5 mV | 4.95 mV, missed | ss_cold | 0.036 to 4.95 | stage1 |
-| sndr at -1 dBFS near Nyquist, ideal 9-bit back end, noise from kT/C and .noise (stretch, model) | at least 58 dB | 58.28 dB | ss_hot | 58.28 to 59.12 | stage1 |
+| slope_gain after trim (reported) | none | 2.0021 | | 2.0004 to 2.0021 | stage1 |
+| settling_20msps (stretch) | at most 0.5 mV | 4.13 mV, missed | ss_cold | 0.040 to 4.13 | stage1 |
+| sndr at -1 dBFS near Nyquist, ideal 9-bit back end, front end's tracking error, noise from kT/C and .noise (stretch, model) | at least 58 dB | 58.26 dB | ss_hot | 58.26 to 59.04 | stage1 |
+| sine_sndr (stretch), SNDR of the sine_thd record with an ideal 9-bit back end | at least 58 dB | 59.86 dB | ss_cold | 59.86 to 60.25 | stage1 |
+| sine_thd_20msps (stretch), 9.69 MHz at 20 MS/s, ss_cold and tt | at most -70 dBc | -62.5 dBc, missed | ss_cold | -74.9 to -62.5 | stage1 |
+| sine_sndr_20msps (stretch), same record, ss_cold and tt | at least 58 dB | 57.56 dB, missed | ss_cold | 57.56 to 60.53 | stage1 |
+
+The sine bench converts the tone on the whole stage in transistors with no
+device noise, while the sndr row converts on the model with the front end's
+tracking error and the estimated noise. The table below sets the two side
+by side at each corner (stage1 run).
+
+| Corner | sine SNDR (dB) | sine THD (dBc) | sndr (model, dB) |
+|---|---|---|---|
+| tt | 59.95 | -79.8 | 58.27 |
+| ss_hot | 60.23 | -76.6 | 58.26 |
+| ss_cold | 59.86 | -80.9 | 59.04 |
+| ff_cold | 60.25 | -77.1 | 58.47 |
+| tt, 20 MS/s | 60.53 | -74.9 | |
+| ss_cold, 20 MS/s | 57.56 | -62.5 | |
+
+The sine figures are set by the 9-bit back end and the stage's distortion.
+The sndr row also carries 244 to 310 uV rms of estimated noise, which costs
+it 1.8 to 2.7 dB against its own noiseless figure. At 20 MS/s the ss_cold
+record misses because the amplifier does not settle in the shorter phase
+(settling_20msps), not because of sampling. These two rows gate nothing
+until the 20 MS/s mode exists.
 
 The setup slack at 400 MHz (20 MS/s), reported by the flow bench and gating
-nothing, is -1.88 ns. The planted faults of the stage1 run are all caught:
-the bias start device left out (bias_startup), READY one amplify phase early
-(logic_bench) and two of the four units of the constant-gm core left out
-(settling; 4.90 mV at ss_cold in a settle run of a patched copy), which also
-moves the model's slew rate, time constant and gain.
+nothing, is -1.88 ns. The four planted faults of the stage1 run are all
+caught: the bias start device left out (bias_startup), READY one amplify
+phase early (logic_bench), two of the four units of the constant-gm core
+left out (settling, 4.39 mV at ss_cold), which also moves the model's slew
+rate, time constant and gain, and the hold cascode of the bootstrap with
+its body on the substrate in place of its own isolated p-well
+(tests/faults/cascode_body_on_substrate.patch, caught by bootstrap_stress
+at 3.04 V).
 
 The comparator offset rows have a row on each side of the distribution,
 because sign-off takes 3 sigma about the mean on the side of the limit.
 
 The trim search of the stage1 run chose code 19 at tt, ss_hot and ss_cold
-and 20 at ff_cold. Over the mismatch samples it chose 20, 19, 19, 19, 19 at
-tt and 20, 19, 19, 19, 19 at ss_hot. The latch rises 0.11 to 0.20 ns after
+and 20 at ff_cold. Over the mismatch samples it chose 19, 19, 19, 19, 19 at
+tt and 19, 18, 19, 18, 19 at ss_hot. The latch rises 0.11 to 0.20 ns after
 the summing-node switches have opened (convert deck's own measure, every
 corner).
 
@@ -112,16 +141,17 @@ The extracted coupling of each output to each summing node is 0.0000 fF
 The loop deck holds the summing nodes within 1.7 mV of VCMI and the output
 common mode within 6.3 mV of VCM at every corner, with no hold carrying more
 than 0.02 nA, before it measures the margins (core run). The differential
-crossover is 44 to 70 MHz, the gain margin 22.7 to 27.5 dB, and the CM
-crossover 17 to 26 MHz, 0.37 to 0.39 of the differential one. The settle deck gives an output CM error of 0.9 to
-6.4 mV 20 ns into phi2 and 1.3 to 8.6 mV at 40 ns (stage1 run). The OTA
+crossover is 44 to 71 MHz, the gain margin 22.7 to 27.6 dB, and the CM
+crossover 17 to 26 MHz, 0.37 to 0.39 of the differential one (stage1 run).
+The settle deck gives an output CM error of 1.7 to 14.1 mV 20 ns into phi2
+and 1.5 to 8.8 mV at 40 ns, the largest at ss_cold (stage1 run). The OTA
 open-loop bench (benches/ota_open.sp, `signoff sim` at tt, extracted OTA)
-gives 67.5 dB of DC gain, 158 MHz of unity-gain frequency into 1.05 pF, a Gm
-of 1.14 mS, and 243 uA. The comparator bench (`signoff sim` on commit 16b3426, schematic) gives a
-trip shift from tap kickback of 1.4 to 2.1 mV and resolve times of 0.56 to
-1.09 ns over the four corners. The
-crossings beyond the four corners are in doc/design_notes.rst, section 10,
-and the attempt at the 20 MS/s row in doc/settling_20msps.rst.
+gives 67.5 dB of DC gain, 158 MHz of unity-gain frequency into 1.05 pF, a
+Gm of 1.14 mS, and 243 uA. The comparator bench (`signoff sim` on commit
+16b3426, schematic) gives a trip shift from tap kickback of 1.4 to 2.1 mV
+and resolve times of 0.56 to 1.09 ns over the four corners. The crossings
+beyond the four corners are in the design notes, section 10, and the
+attempt at the 20 MS/s row in "Attempts at the 20 MS/s settling row".
 
 ## 3. Set-up
 
@@ -182,7 +212,8 @@ The blocks are one SPICE subcircuit each, and the parents only connect them.
 | bias | spice/bias.sp | constant-gm core on res_high_po with start-up, cascode legs, VCMI divider, VBC replica of one M9 finger for the CMFB |
 | comparator | spice/comparator.sp | StrongARM with input and threshold pairs, NOR SR latch |
 | ladder | spice/ladder.sp | eight res_high_po segments, 0.5 pF on each tap, switch at the VREFN end |
-| caparray | spice/caparray.sp | Cs and Cf of four 125 fF MIM units a side, bridged 5-bit trim, switches |
+| bootstrap | spice/bootstrap.sp | one a side: 1.2 pF boost capacitor charged to VDDA in hold and put between the input and the switch gates in phi1, release of its bottom plate delayed until the gates have risen, hold cascode in an isolated p-well, gates held low in power-down |
+| caparray | spice/caparray.sp | Cs and Cf of four 125 fF MIM units a side, bridged 5-bit trim, lvt nfet input switches (w = 10 um, l = 0.15 um, one each for Cs and Cf) with bootstrapped gates, Cs and Cf bottom plates held at VCM in power-down (XNHSP, XNHFP, XNHSN, XNHFN), reference, flip and output reset switches |
 | drivers | spice/drivers.sp | inverter chains with complementary outputs, latch gated by the driven phi1e, output reset driver |
 | stage1_ctrl | rtl/stage1_ctrl.sv | slot counter, phases, output reset, EN synchroniser, wake count, decision register, trim register |
 | mdac, subadc, stage1_core | spice/*.sp | parents that connect the leaves |
@@ -196,8 +227,13 @@ and a fixed 16 units to Cf, so the residue jump scales as
 -1.6 % and code 31 +1.5 %. Every bench transient except wake and power-down
 starts in slot 0 of an awake conversion with the CMFB preset on
 (stage1_awake, and stage1_gates_awake for the power bench), so the stage
-converts from its first conversion. The output reset holds the outputs at
-VCM through the whole phi1 half and opens on the edge that raises phi2.
+converts from its first conversion. Nothing sets the charge of the boost
+capacitors at such a start, so the convert, power, sine and stress decks
+include benches/awake.sp, which starts each boost capacitor at VDDA across
+on the deck's first input level, as in steady conversion. The product
+charges them in power-down and in every hold phase. The output reset holds
+the outputs at VCM through the whole phi1 half and opens on the edge that
+raises phi2.
 
 The OTA and the CMFB are drawn by layout/core.py, a klayout.db script with
 one function for a MOSFET and one for a MIM unit, which `make` runs into
@@ -210,61 +246,74 @@ The real-number model (model/stage1_model.sv) runs in Icarus around the
 controller RTL. The model bench (tools/model.py) takes its parameters from
 block runs of the MDAC with the extracted OTA and CMFB at each corner, finds
 the trim code on the model, and compares its threshold jumps with the
-transistor trim deck at that code. The sndr bench (tools/sndr.py) converts a
-sine on the model with the noise estimated from kT/C of sampling and the
-.noise of the MDAC in phi2 (benches/noise.sp). The logic bench (tests/rtl/tb_stage1_logic.sv) and
-the reset test (tests/rtl/tb_stage1_reset.sv) run through tools/logic.py,
-and flow/run.sh takes the controller through the stock OpenROAD flow for
-flow/flow.py. benches/ota_folded.sp is a plain folded cascode of the OTA's
-current, used only by the three_path bench for the datasheet's comparison.
+transistor trim deck at that code. The sndr bench (tools/sndr.py) first
+runs the array with its bootstraps and drivers alone on a tone near Nyquist
+(benches/track.sp) and fits the front end's tracking error
+e = (b0 + b1 x + b2 x^2) x' + (c0 + c1 x + c2 x^2) x'', which the model adds
+to the input at the sampling instant (parameters track_b0 to track_c2). It
+then converts a sine on the model with noise drawn at each sampling
+instant: kT/C of sampling, taken as sqrt(2 k T C_node) / C_in from an AC
+run of the array at the corner and code (C_node the whole capacitance at
+the summing node, C_in the part through which the input charges it), and
+the .noise of the MDAC in phi2 (benches/noise.sp) referred to the input.
+The logic bench (tests/rtl/tb_stage1_logic.sv) and the reset test
+(tests/rtl/tb_stage1_reset.sv) run through tools/logic.py, and flow/run.sh
+takes the controller through the stock OpenROAD flow for flow/flow.py.
+benches/ota_folded.sp is a plain folded cascode of the OTA's current, used
+only by the three_path bench for the datasheet's comparison.
 
-Design failures met on the way are in doc/design_notes.rst, and the review of
-the plan, with the run that covers each finding, in doc/design_review.rst.
+Design failures met on the way are in the design notes, and the review of
+the plan, with the run that covers each finding, in the design review.
 
 ## 6. Run time
 
 Each bench run is one ngspice process on one core, and a command bench runs
 its simulations one after another. The times below are wall times of the
 runs of the stage1 sign-off run inside the CI run of section 8 (commit
-d0686d0), from the creation of each run's folder to the end of its log, with
-eight runs at a time on an 8-core machine.
+2406b3c), from the creation of each run's folder to the end of its log, with
+eight runs at a time on an 8-core machine. The plan set no budget for the
+sine and stress benches.
 
 | Bench | Runs | Time of one run | Budget of the plan |
 |---|---|---|---|
-| convert (23 conversions) | 9 (4 corners, 5 samples) | 85 to 101 s | 4 min |
-| settle (10 and 20 MS/s) | 8 | 22 to 27 s | 1 min |
-| loop | 4 | 9 to 11 s | 0.5 min |
-| trim (search and check) | 14 | 173 to 274 s | 6 min |
-| wake (three cases in one transient) | 4 | 141 to 162 s | 1.5 min |
-| power (logic as kit cells, awake start) | 1 | 103 s | 3 min |
-| pdcurrent | 4 | 49 to 51 s | 1 min |
-| startup | 4 | 1 to 2 s | 0.3 min |
-| offset (comparator offset, mismatch) | 30 | 9 to 13 s | |
-| model (two block runs, bias and ladder, model search, trim deck) | 4 | 212 to 221 s | 3 min |
-| sndr (as model, plus a .noise run, an AC run and two model conversions) | 4 | 208 to 227 s | 1 min |
-| logic (logic bench and reset test in Icarus) | 1 | under 2 s | 4 min with flow |
-| flow (OpenROAD, then timing at 200 and 400 MHz) | 1 | 63 s | 4 min with logic |
+| convert (23 conversions) | 9 (4 corners, 5 samples) | 119 to 147 s | 4 min |
+| settle (10 and 20 MS/s) | 8 | 28 to 32 s | 1 min |
+| loop | 4 | 16 to 19 s | 0.5 min |
+| trim (search and check) | 14 | 238 to 363 s | 6 min |
+| wake (three cases in one transient) | 4 | 198 to 211 s | 1.5 min |
+| power (logic as kit cells, awake start) | 1 | 89 s | 3 min |
+| pdcurrent | 4 | 35 to 36 s | 1 min |
+| startup | 4 | 2 s | 0.3 min |
+| offset (comparator offset, mismatch) | 30 | 12 to 13 s | |
+| sine (64 conversions) | 6 (4 corners at 10 MS/s, ss_cold and tt at 20 MS/s) | 341 to 404 s | |
+| stress (five conversions, input at both ends) | 1 (ff_cold) | 54 s | |
+| model (two block runs, bias and ladder, model search, trim deck) | 4 | 288 to 303 s | 3 min |
+| sndr (as model, plus a tracking run of the array, a .noise run, an AC run and three model conversions) | 4 | 467 to 481 s | 1 min |
+| logic (logic bench and reset test in Icarus) | 1 | 1 s | 4 min with flow |
+| flow (OpenROAD, then timing at 200 and 400 MHz) | 1 | 70 s | 4 min with logic |
 
-The wake bench is over its budget of 1.5 minutes by up to 72 s: its
+The wake bench is over its budget of 1.5 minutes by up to 121 s: its
 third case sleeps 20 us and wakes the whole stage, in the same transient as
 the first two cases, because the controller's co-simulation cannot be
 restarted within one ngspice run. The model bench is over its 3 minutes by
-up to 41 s, because the trim code is searched on the model, which needs its
-own block run at 27 C and 1.8 V before the block run at the corner. The sndr
-bench repeats the model bench's two block runs, because benches share no
-results, and is over its budget of 1 minute by nearly three. The stage1
-sign-off run took 915 s for its rows and 38 s for its planted faults, and
-the core run under a minute.
+up to 123 s, because the trim code is searched on the model, which
+needs its own block run at 27 C and 1.8 V before the block run at the
+corner. The sndr bench repeats the model bench's two block runs, because
+benches share no results, and adds its tracking run, so it is over its
+budget of 1 minute by up to 421 s. The trim bench's longest run, a
+mismatch sample at ss_hot, is 3 s over its 6 minutes. The stage1 sign-off
+run took 1690 s for its rows and 62 s for its planted faults, and the core
+run about 31 s.
 
 ## 7. Repository
 
 | Folder | Content |
 |---|---|
-| spice/ | leaf blocks, parents and top levels |
+| spice/ | leaf blocks, bootstrap included, parents and top levels |
 | rtl/ | controller and its d_cosim wrapper |
-| benches/ | ngspice decks of the sign-off rows and of the blocks, the noise deck, the three-path comparison and its plain folded cascode |
+| benches/ | ngspice decks of the sign-off rows and of the blocks, the sine deck (whole stage on a tone near Nyquist), the stress deck (bootstrap device voltages), the array-only tracking deck used by the sndr bench (track.sp), the boost capacitors' initial charge for decks that start awake (awake.sp), the noise deck, the three-path comparison and its plain folded cascode |
 | model/ | real-number model and its two drivers (trim points, sine) |
-| tools/ | residue and loop-gain figures, trim search, model and SNDR benches, logic bench runner, gate netlist writer |
+| tools/ | residue and loop-gain figures, trim search, model and SNDR benches, sine figures (sine.py), device voltages of the bootstrap (stress.py), logic bench runner, gate netlist writer |
 | flow/ | OpenROAD flow script, design configuration, constraints and timing script of the controller, and its command bench |
 | layout/ | drawing script of the OTA and CMFB, coupling figures, picture writer |
 | tests/ | unit tests, RTL test, logic bench and reset test, planted faults |
@@ -279,10 +328,11 @@ Magic, Netgen, KLayout and signoff are on the machine, runs `make` and `make
 test`, and prints signoff/pending. `make test` runs the unit tests, the RTL
 test, `signoff run` on signoff/core.toml and signoff/stage1.toml, and the
 coupling figures of the extracted OTA. Run as CI runs it, in a fresh clone
-of commit d0686d0 with an empty HOME and CI=true on the 8-core machine of
-section 6, it passed in 971 s (16.2 minutes), within the 30 minutes that CI
-aims at: 245 unit tests passed, the RTL test gave 7300 passed and 0 failed,
-core and stage1 both ended SIGNOFF PASS, each with its planted faults
-caught, and the coupling of each output to each summing node printed
-0.0000 fF. CI never names the shared workspace; the clone lay beside it, so
-the lock check of both runs read PASS.
+of commit 2406b3c with an empty HOME and CI=true on the 8-core machine of
+section 6, it took 1784 s (29.7 minutes) against the 30 minutes
+that CI aims at. 407 unit tests passed, the RTL test gave 7300 passed and 0
+failed, core and stage1 both ended SIGNOFF PASS with their planted faults
+caught (one in core, four in stage1), and the coupling of each output to
+each summing node printed 0.0000 fF. The clone had no shared workspace
+beside it, so the lock check of both runs had nothing to compare and read
+N/A.
