@@ -361,11 +361,12 @@ capacitor to VDDA and holds the switch gates at VSSA through a cascode in an
 isolated p-well. When phi1 rises, the capacitor's bottom plate is switched
 to the input and its top plate to the gates, so the gates sit about VDDA
 above the input for the whole phase and the on-resistance no longer follows
-the signal. The gate load, the two switches with the bootstrap's own input
-device and wiring, is about 0.11 pF, about a tenth of the boost capacitor,
-so charge sharing takes under 10 % of the gate drive. In the stress bench
-of the stage1 run at ff_cold (1.89 V) the gates settle at 2.86 V on a
-1.15 V input and at 2.28 V on 0.55 V, 1.71 V and 1.73 V above the input.
+the signal. In the stress bench of the stage1 run at ff_cold (1.89 V, schematic) the
+gates settle at 2.86 V on a 1.15 V input and at 2.28 V on 0.55 V, 1.71 V
+and 1.73 V above the input, so charge sharing with the gate load takes
+8.5 to 9.5 % of the gate drive. That puts the gate load, the two switches
+with the bootstrap's own input device and wiring, at about 0.11 pF, a tenth
+of the boost capacitor.
 The bottom plate of the capacitor is released from VSSA only after the
 gates have risen, through a slow inverter, so that it is not pulled below
 VSSA at the start of the phase (design notes, 14.2 and 14.3).

@@ -509,7 +509,8 @@ crossing was added as a row.
    In the first bootstrap the bottom plate BOT was released as the track
    phase began. While G drew its charge from TOP and PG discharged into BOT,
    BOT floated and dipped 0.27 V below VSSA, so the start device MK1 saw
-   2.17 V from gate to source at ff_cold (stress bench). BOT is now held
+   2.17 V from gate to source at ff_cold (`signoff sim` of the stress bench,
+   schematic). BOT is now held
    until G has risen, through a slow inverter (HD), and PG is discharged to
    VSSA through MKD during the same window, not into BOT. The worst device
    voltage fell to 2.00 V, then to 1.95 V with MBD twice as wide, and reads

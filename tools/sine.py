@@ -68,22 +68,29 @@ def tone(text):
     return cycles, count, peak
 
 
+def indexed(text, tag, width, count):
+    """The values of the lines 'tag index v1 ..' in index order, each index
+    0 to count - 1 exactly once."""
+    rows = residue.samples(text, tag, width)
+    if len(rows) != count:
+        raise BadData(f"{len(rows)} {tag} lines, but the tone line gives {count} conversions")
+
+    ordered = [None] * count
+    for row in rows:
+        index = whole(row[0], f"{tag} index")
+        if not 0 <= index < count:
+            raise BadData(f"{tag} index {index} is not one of 0 to {count - 1}")
+        if ordered[index] is not None:
+            raise BadData(f"{tag} {index} appears twice")
+        ordered[index] = row[1:]
+    return ordered
+
+
 def record(text, supply=None):
     """The tone and its samples in index order, D read against supply (V),
     or against the highest DOUT level of the record when supply is None."""
     cycles, count, peak = tone(text)
-    rows = residue.samples(text, "sample", 5)
-    if len(rows) != count:
-        raise BadData(f"{len(rows)} sample lines, but the tone line gives {count} conversions")
-
-    ordered = [None] * count
-    for row in rows:
-        index = whole(row[0], "sample index")
-        if not 0 <= index < count:
-            raise BadData(f"sample index {index} is not one of 0 to {count - 1}")
-        if ordered[index] is not None:
-            raise BadData(f"sample {index} appears twice")
-        ordered[index] = row[1:]
+    ordered = indexed(text, "sample", 5, count)
 
     if supply is None:
         supply = max(level for row in ordered for level in row[2:])

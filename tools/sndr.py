@@ -208,18 +208,7 @@ def track_record(text):
     """The tone, the rate and the track lines of benches/track.sp in index order."""
     cycles, count, peak = sine.tone(text)
     rate = figures(text, ["rate_msps"])["rate_msps"]
-    rows = residue.samples(text, "track", 3)
-    if len(rows) != count:
-        raise SndrFailed(f"{len(rows)} track lines, but the tone line gives {count} conversions")
-
-    ordered = [None] * count
-    for row in rows:
-        index = sine.whole(row[0], "track index")
-        if not 0 <= index < count:
-            raise SndrFailed(f"track index {index} is not one of 0 to {count - 1}")
-        if ordered[index] is not None:
-            raise SndrFailed(f"track {index} appears twice")
-        ordered[index] = row[1:]
+    ordered = sine.indexed(text, "track", 3, count)
     return Track(cycles, count, peak, rate, [row[0] for row in ordered], [row[1] for row in ordered])
 
 
