@@ -47,8 +47,8 @@ def sample_lines(vin, x=None, error=None, stage=ideal_stage, levels=LEVELS):
     return lines
 
 
-def log_text(lines, cycles=CYCLES, count=COUNT, peak=AMPLITUDE):
-    return "\n".join([f"tone {cycles} {count} {peak:.6e}", "trim_code = 19", *lines]) + "\n"
+def log_text(lines, cycles=CYCLES, count=COUNT, peak=AMPLITUDE, vddd="1.8"):
+    return "\n".join([f"tone {cycles} {count} {peak:.6e}", "trim_code = 19", *lines, f"vddd {vddd}"]) + "\n"
 
 
 def ideal_log(**tone):
@@ -86,11 +86,11 @@ def test_record_reads_counts_echoed_as_reals():
     assert sine.record(text).cycles == CYCLES
 
 
-def test_record_reads_levels_against_the_given_supply():
-    text = ideal_log()
-    assert sine.record(text, 1.8).code == sine.record(text).code
+def test_record_reads_levels_against_the_echoed_supply():
+    lines = sample_lines(tone_input())
+    assert sine.record(log_text(lines, vddd="1.89")).code == sine.record(log_text(lines)).code
     with pytest.raises(sine.BadData):
-        sine.record(text, 3.3)
+        sine.record(log_text(lines, vddd="3.3"))
 
 
 def replace_line(text, index, line):
@@ -143,9 +143,10 @@ def test_record_refuses_a_level_that_is_no_decision(high, low):
         sine.record(text)
 
 
-def test_record_refuses_dout_that_never_rises():
+def test_dout_that_never_rises_fails():
+    # every decision reads -1, so the rebuild cannot follow the input
     with pytest.raises(sine.BadData):
-        sine.record(log_text(sample_lines(tone_input(), levels={1: (0, 0), 0: (0, 0), -1: (0, 0)})))
+        figures(log_text(sample_lines(tone_input(), levels={1: (0, 0), 0: (0, 0), -1: (0, 0)})))
 
 
 # ---------------------------------------------------------------------------
@@ -325,8 +326,7 @@ def printed(output):
     return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines())}
 
 
-def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+def test_main_prints_every_figure(tmp_path, capsys):
     log = tmp_path / "run.log"
     log.write_text(log_text(sample_lines(tone_input(), tone_input(harmonics={3: -60}))))
     assert sine.main(["sine.py", str(log)]) == 0
@@ -337,26 +337,25 @@ def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
 
 def test_main_reads_the_run_log_of_signoff_dir(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDDD", "1.71")
-    (tmp_path / "run.log").write_text(ideal_log())
+    (tmp_path / "run.log").write_text(log_text(sample_lines(tone_input()), vddd="1.71"))
     assert sine.main(["sine.py"]) == 0
     assert printed(capsys.readouterr().out)["thd_db"] < -90
 
 
-@pytest.mark.parametrize("text, vddd", [
-    (None, ""),
-    (ideal_log(), "3.3"),
-    (ideal_log(), "high"),
-    (replace_line(GOOD, 7, "sample 7 0.1 abc 0 1.8"), ""),
-    (replace_line(GOOD, 63, ""), ""),
-    (swap_index(GOOD, 5, 4), ""),
-    (GOOD.replace(f"tone {CYCLES} {COUNT} ", f"tone {CYCLES} 63 "), ""),
-    (log_text(sample_lines(tone_input(32))), ""),
-    (log_text(sample_lines(tone_input(), stage=swapped_decision)), ""),
-    (log_text(sample_lines(tone_input(), stage=swapped_residue)), ""),
+@pytest.mark.parametrize("text", [
+    None,
+    log_text(sample_lines(tone_input()), vddd="3.3"),
+    log_text(sample_lines(tone_input()), vddd="high"),
+    GOOD.replace("vddd 1.8\n", ""),
+    replace_line(GOOD, 7, "sample 7 0.1 abc 0 1.8"),
+    replace_line(GOOD, 63, ""),
+    swap_index(GOOD, 5, 4),
+    GOOD.replace(f"tone {CYCLES} {COUNT} ", f"tone {CYCLES} 63 "),
+    log_text(sample_lines(tone_input(32))),
+    log_text(sample_lines(tone_input(), stage=swapped_decision)),
+    log_text(sample_lines(tone_input(), stage=swapped_residue)),
 ])
-def test_main_fails_on_a_bad_record(tmp_path, monkeypatch, capsys, text, vddd):
-    monkeypatch.setenv("SIGNOFF_VDDD", vddd)
+def test_main_fails_on_a_bad_record(tmp_path, capsys, text):
     log = tmp_path / "run.log"
     if text is not None:
         log.write_text(text)

@@ -86,16 +86,14 @@ def indexed(text, tag, width, count):
     return ordered
 
 
-def record(text, supply=None):
-    """The tone and its samples in index order, D read against supply (V),
-    or against the highest DOUT level of the record when supply is None."""
+def record(text):
+    """The tone and its samples in index order, D read against the logic
+    supply that the deck echoes."""
     cycles, count, peak = tone(text)
     ordered = indexed(text, "sample", 5, count)
-
-    if supply is None:
-        supply = max(level for row in ordered for level in row[2:])
+    supply = residue.supply(text)
     if supply <= 0:
-        raise BadData("DOUT never goes high")
+        raise BadData(f"a logic supply of {supply:g} V")
     code = [residue.decision(high, low, supply) for _, _, high, low in ordered]
     return Record(cycles, count, peak, [row[0] for row in ordered], [row[1] for row in ordered], code)
 
@@ -215,18 +213,6 @@ def figures(sampled, vref=VREF):
     return result
 
 
-# The deck echoes no vddd line. Judge DOUT against the corner's logic supply
-# that signoff passes in, or against the record's highest level when run by
-# hand; a -1 dBFS tone drives DOUT1 high on some conversions.
-def logic_supply(told):
-    if not told:
-        return None
-    try:
-        return float(told)
-    except ValueError:
-        raise BadData(f"SIGNOFF_VDDD = {told} is not a voltage") from None
-
-
 def main(argv):
     if len(argv) > 2:
         print(__doc__, file=sys.stderr)
@@ -234,7 +220,7 @@ def main(argv):
     path = Path(argv[1]) if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
 
     try:
-        found = figures(record(path.read_text(), logic_supply(os.environ.get("SIGNOFF_VDDD"))))
+        found = figures(record(path.read_text()))
     except (OSError, BadData, sndr.SndrFailed) as error:
         print(f"Error: sine: {error}", file=sys.stderr)
         return 1
