@@ -335,4 +335,8 @@ failed, core and stage1 both ended SIGNOFF PASS with their planted faults
 caught (one in core, four in stage1), and the coupling of each output to
 each summing node printed 0.0000 fF. The clone had no shared workspace
 beside it, so the lock check of both runs had nothing to compare and read
-N/A.
+N/A. Run the same way, commit e7a70fd took 1834 s (30.6 minutes),
+34 s over the aim, and the review commit c3924a1 (the sine post script reads
+the logic supply from its log, circuits and figures unchanged) passed in
+1741 s (29.0 minutes) with 408 unit tests, so the wall time of the same
+circuits varies by about a minute around the aim.
