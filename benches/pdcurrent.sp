@@ -24,9 +24,10 @@ VIND  vind  0 0
 X1 vinp vinn vrefp vrefn vcm outp outn clk rst_n en
 + trim0 trim1 trim2 trim3 trim4 dout0 dout1 dvalid ready vdda 0 vddd 0 stage1_gates
 
-* taken from a transient, since a failed operating point would pass silently
+* taken from a transient, since a failed operating point would pass
+* silently; nothing switches, so the step opens to 50 ns
 .save i(vdda) i(vddd) i(vrefps) i(vrefns) i(vcms)
-.tran 1n 2u
+.tran 1n 2u 0 50n
 
 .control
 run

@@ -22,12 +22,13 @@ settle: residue 40 ns into phi2 after a full-scale step, against its final value
 .csparam first_stop = {stop1}
 .csparam second_stop = {stop2}
 
+* Three clock sources in series, each with its own number of pulses, so the
+* holds have no clock edges to force time steps and the step opens there.
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vddd}
-VCLK  clk_free 0 pulse(0 {vddd} {tclk / 2} 0.1n 0.1n {tclk / 2 - 0.1n} {tclk})
-VGATE clk_gate 0 pwl(0 1 {stop1} 1 {stop1 + 0.05n} 0 {stop1 + thold} 0 {stop1 + thold + 0.05n} 1
-+ {stop2} 1 {stop2 + 0.05n} 0 {stop2 + thold} 0 {stop2 + thold + 0.05n} 1)
-BCLK  clk_source 0 v = v(clk_free) * v(clk_gate)
+VCLKA clk_source clk_second pulse(0 {vddd} {tclk / 2} 0.1n 0.1n {tclk / 2 - 0.1n} {tclk} 18)
+VCLKB clk_second clk_third  pulse(0 {vddd} {stop1 + thold + 0.3 * tclk} 0.1n 0.1n {tclk / 2 - 0.1n} {tclk} 20)
+VCLKC clk_third  0          pulse(0 {vddd} {stop2 + thold + 0.3 * tclk} 0.1n 0.1n {tclk / 2 - 0.1n} {tclk})
 RCLK  clk_source clk 50
 VEN   en    0 {vddd}
 VRST  rst_n 0 {vddd}
@@ -41,7 +42,7 @@ X1 vinp vinn vrefp vrefn vcm outp outn clk rst_n en
 + trim0 trim1 trim2 trim3 trim4 dout0 dout1 dvalid ready vdda 0 vddd 0 stage1_awake
 
 .save v(outp) v(outn) v(vcm) v(x1.phi2)
-.tran 0.2n {stop2 + thold + 5n}
+.tran 0.2n {stop2 + thold + 5n} 0 5n
 
 .control
 run

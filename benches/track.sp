@@ -80,7 +80,7 @@ ROUTP outp vcm 1k
 ROUTN outn vcm 1k
 
 .save v(vind) v(p1e) v(xarray.bsp) v(xarray.bsn)
-.tran 0.1n {(conversions + 1) * 20 * tclk}
+.tran 0.1n {(conversions + 1) * 20 * tclk} 0 0.25n
 
 .control
 run

@@ -24,6 +24,7 @@ import loopgain  # noqa: E402
 import model  # noqa: E402
 import residue  # noqa: E402
 import sine  # noqa: E402
+import spectrum  # noqa: E402
 import sndr  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -193,7 +194,7 @@ def sine_spectrum(runs, output):
     frequency = numpy.arange(len(power)) * 10.0 / taken.count
     figure, axes = plt.subplots(figsize=SIZE)
     axes.stem(frequency[1:], 10 * numpy.log10(power[1:] + 1e-30), bottom=-160, basefmt=" ", markerfmt=".")
-    for order, where in sine.harmonic_bins(taken.cycles, taken.count).items():
+    for order, where in spectrum.harmonic_bins(taken.cycles, taken.count).items():
         axes.annotate(f"H{order}", (frequency[where], 10 * numpy.log10(power[where] + 1e-30)),
                       textcoords="offset points", xytext=(0, 6), ha="center", fontsize=7)
     finish(figure, axes, (-160, 10), f"Transistors at {corner}, -1 dBFS, 4.84 MHz, unquantised rebuild: "

@@ -430,23 +430,27 @@ def level(points, time):
 def test_block_deck_holds_inside_each_held_conversion(tmp_path):
     conversions = CONVERSIONS + [(24, -0.25, -1, False)]
     deck = model.block_deck(".temp 27\n.param vdd=1.8\n.param vddd=1.8\n", "cells.spice", tmp_path, "block",
-                            conversions, 1.8, 1.8, 27)
+                            conversions, 1.8, 1.8, 27, 5.0)
     starts, end = model.timeline(conversions)
-    assert re.search(rf"(?m)^\.tran 0\.1n {end:.3f}n$", deck)
+    assert re.search(rf"(?m)^\.tran 0\.1n {end:.3f}n 0 5\.0n$", deck)
 
-    # CLK gated off in the last phi2 slot of a held conversion only
-    gate = pwl(deck, "VGATE")
+    # CLK stopped low in the last phi2 slot of a held conversion only, with
+    # no edge while it is stopped
+    clock = pwl(deck, "VCLK")
+    rises = [time for (time, low), (_, high) in zip(clock, clock[1:]) if low == 0 and high == 1.8]
     for (_, _, _, held), start in zip(conversions, starts):
         stop = start + model.TCLK / 2 + 18.2 * model.TCLK
         assert stop == pytest.approx(start + 93.5)
-        assert level(gate, stop - 0.01) == 1
+        assert level(clock, stop - 2.0) == 1.8
         if held:
-            closed = [level(gate, time) for time in (stop + 0.06, stop + 50, stop + model.HOLD - 5, stop + model.HOLD)]
-            assert closed == [0, 0, 0, 0]
-            assert level(gate, stop + model.HOLD + 0.06) == 1
+            assert [level(clock, time) for time in (stop, stop + 2.5, stop + 50, stop + model.HOLD - 1)] == [0] * 4
+            assert not [time for time in rises if stop <= time < stop + model.HOLD]
+            assert level(clock, stop + model.HOLD + 2.0) == 1.8
         else:
-            assert level(gate, stop + 0.06) == level(gate, stop + 5) == 1
-    assert level(gate, end) == 1
+            assert level(clock, stop + 2.0) == 1.8
+    assert all((rise - model.TCLK / 2) % model.TCLK == pytest.approx(0, abs=1e-6) for rise in rises)
+    free = len([index for index in range(1000) if model.TCLK / 2 + index * model.TCLK < end])
+    assert len(rises) == free - 20 * sum(held for *_, held in conversions)
 
     vind = pwl(deck, "VIND")
     assert [value for _, value in vind] == [0.0, 0.0, 0.1, 0.1, -0.1, -0.1, 0.25, 0.25, -0.25]

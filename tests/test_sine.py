@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import sine  # noqa: E402
+import spectrum  # noqa: E402
 
 VREF = 0.6
 CYCLES = 31
@@ -153,8 +154,8 @@ def test_dout_that_never_rises_fails():
 # Spectrum
 # ---------------------------------------------------------------------------
 def test_harmonics_fold_into_the_first_zone():
-    assert sine.harmonic_bins(31, 64) == {2: 2, 3: 29, 4: 4, 5: 27}
-    assert sine.harmonic_bins(7, 64) == {2: 14, 3: 21, 4: 28, 5: 29}
+    assert spectrum.harmonic_bins(31, 64) == {2: 2, 3: 29, 4: 4, 5: 27}
+    assert spectrum.harmonic_bins(7, 64) == {2: 14, 3: 21, 4: 28, 5: 29}
 
 
 @pytest.mark.parametrize("cycles, count, place", [
@@ -164,19 +165,19 @@ def test_harmonics_fold_into_the_first_zone():
 ])
 def test_harmonics_refuse_a_bin_they_share(cycles, count, place):
     with pytest.raises(sine.BadData, match=place):
-        sine.harmonic_bins(cycles, count)
+        spectrum.harmonic_bins(cycles, count)
 
 
 def test_fundamental_amplitude_and_phase():
     angle = 2 * numpy.pi * CYCLES * numpy.arange(COUNT) / COUNT
-    amplitude, phase = sine.fundamental(0.2 * numpy.cos(angle + 0.5) + 0.1, CYCLES)
+    amplitude, phase = spectrum.fundamental(0.2 * numpy.cos(angle + 0.5) + 0.1, CYCLES)
     assert amplitude == pytest.approx(0.2, rel=1e-12)
     assert phase == pytest.approx(math.degrees(0.5), abs=1e-9)
 
 
 def test_bin_powers_hold_the_mean_square():
     values = tone_input(phase=1.0) + 0.1 * (-1) ** numpy.arange(COUNT) + 0.05
-    power = sine.bin_powers(values)
+    power = spectrum.bin_powers(values)
     assert power.sum() == pytest.approx(numpy.mean(values ** 2), rel=1e-12)
     assert power[CYCLES] == pytest.approx(AMPLITUDE ** 2 / 2, rel=1e-12)
     assert power[COUNT // 2] == pytest.approx(0.01, rel=1e-12)

@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import model  # noqa: E402
 import residue  # noqa: E402
 import sndr  # noqa: E402
+import spectrum  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -52,24 +53,24 @@ def test_figures_refuse_missing_or_bad(line):
 # Back end
 # ---------------------------------------------------------------------------
 def test_back_end_lsb():
-    assert sndr.back_end(LSB) - sndr.back_end(0.0) == pytest.approx(2.34375e-3, rel=1e-12)
-    assert sndr.back_end(100.2 * LSB) == pytest.approx(100 * LSB)
-    assert sndr.back_end(0.1) == pytest.approx(43 * LSB)
+    assert spectrum.back_end(LSB) - spectrum.back_end(0.0) == pytest.approx(2.34375e-3, rel=1e-12)
+    assert spectrum.back_end(100.2 * LSB) == pytest.approx(100 * LSB)
+    assert spectrum.back_end(0.1) == pytest.approx(43 * LSB)
 
 
 def test_back_end_is_mid_tread():
-    assert sndr.back_end(0.0) == 0.0
-    assert sndr.back_end(0.49 * LSB) == 0.0
-    assert sndr.back_end(-0.49 * LSB) == 0.0
-    assert sndr.back_end(0.51 * LSB) == pytest.approx(LSB)
-    assert sndr.back_end(-0.51 * LSB) == pytest.approx(-LSB)
+    assert spectrum.back_end(0.0) == 0.0
+    assert spectrum.back_end(0.49 * LSB) == 0.0
+    assert spectrum.back_end(-0.49 * LSB) == 0.0
+    assert spectrum.back_end(0.51 * LSB) == pytest.approx(LSB)
+    assert spectrum.back_end(-0.51 * LSB) == pytest.approx(-LSB)
 
 
 def test_back_end_clips_at_both_ends():
     for value in (0.599, 0.6, 0.7, 5.0):
-        assert sndr.back_end(value) == pytest.approx(255 * LSB)
+        assert spectrum.back_end(value) == pytest.approx(255 * LSB)
     for value in (-0.5995, -0.6, -0.7, -5.0):
-        assert sndr.back_end(value) == pytest.approx(-0.6)
+        assert spectrum.back_end(value) == pytest.approx(-0.6)
 
 
 def test_rebuild_of_each_decision():
@@ -77,7 +78,7 @@ def test_rebuild_of_each_decision():
     rows = [(1.0, 0.0, 0.1), (0.0, 1.0, 0.1), (0.0, 0.0, 0.1)]
     assert sndr.rebuild(rows) == pytest.approx([(0.6 + q) / 2, q / 2, (-0.6 + q) / 2])
     assert sndr.rebuild(rows[::-1]) == pytest.approx([(-0.6 + q) / 2, q / 2, (0.6 + q) / 2])
-    assert sndr.rebuild([(1, 0, -0.2)], vref=0.5) == pytest.approx([(0.5 + sndr.back_end(-0.2)) / 2])
+    assert sndr.rebuild([(1, 0, -0.2)], vref=0.5) == pytest.approx([(0.5 + spectrum.back_end(-0.2)) / 2])
 
 
 @pytest.mark.parametrize("high, low", [(1, 1), (1.0, 1.0), (0.5, 0), (0, 0.5), (2, 0), (0, -1)])
@@ -102,30 +103,30 @@ def expected_db(noise):
 
 
 def test_sndr_of_an_ideal_10_bit_sine():
-    found = sndr.sndr_db(sine(), CYCLES)
+    found = spectrum.sndr_db(sine(), CYCLES)
     assert found == pytest.approx(6.02 * 10 + 1.76 - 1, abs=1.0)
-    assert sndr.sndr_db([value + 0.05 for value in sine()], CYCLES) == pytest.approx(found, abs=1e-9)
+    assert spectrum.sndr_db([value + 0.05 for value in sine()], CYCLES) == pytest.approx(found, abs=1e-9)
 
 
 @pytest.mark.parametrize("noise", [1e-3, 2e-3])
 def test_sndr_falls_with_known_noise(noise):
-    assert sndr.sndr_db(sine(noise), CYCLES) == pytest.approx(expected_db(noise), abs=0.5)
+    assert spectrum.sndr_db(sine(noise), CYCLES) == pytest.approx(expected_db(noise), abs=0.5)
 
 
 def test_sndr_sees_twice_the_noise():
-    assert sndr.sndr_db(sine(1e-3), CYCLES) - sndr.sndr_db(sine(2e-3), CYCLES) > 4.5
+    assert spectrum.sndr_db(sine(1e-3), CYCLES) - spectrum.sndr_db(sine(2e-3), CYCLES) > 4.5
 
 
 def test_sndr_reads_the_given_bin():
-    assert sndr.sndr_db(sine(1e-3), CYCLES - 1) < -40
-    assert sndr.sndr_db(sine(cycles=7), 7) == pytest.approx(sndr.sndr_db(sine(), CYCLES), abs=1.5)
+    assert spectrum.sndr_db(sine(1e-3), CYCLES - 1) < -40
+    assert spectrum.sndr_db(sine(cycles=7), 7) == pytest.approx(spectrum.sndr_db(sine(), CYCLES), abs=1.5)
 
 
 @pytest.mark.parametrize("spur", [1, 3, 2047])
 def test_sndr_counts_a_spur_in_any_bin(spur):
     tone = 0.05 * numpy.sin(2 * numpy.pi * spur * numpy.arange(SAMPLES) / SAMPLES)
     values = numpy.asarray(sine(2e-4)) + tone
-    assert sndr.sndr_db(list(values), CYCLES) == pytest.approx(20 * math.log10(AMPLITUDE / 0.05), abs=0.1)
+    assert spectrum.sndr_db(list(values), CYCLES) == pytest.approx(20 * math.log10(AMPLITUDE / 0.05), abs=0.1)
 
 
 @pytest.mark.parametrize("values, cycles", [
@@ -137,8 +138,8 @@ def test_sndr_counts_a_spur_in_any_bin(spur):
     ([0.1] * SAMPLES, CYCLES),
 ])
 def test_sndr_refuses_a_bad_record(values, cycles):
-    with pytest.raises(sndr.SndrFailed):
-        sndr.sndr_db(values, cycles)
+    with pytest.raises(spectrum.BadData):
+        spectrum.sndr_db(values, cycles)
 
 
 # ---------------------------------------------------------------------------

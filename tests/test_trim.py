@@ -58,3 +58,28 @@ def test_main_fails_without_its_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(KeyError):
         trim.main()
+
+
+# ---------------------------------------------------------------------------
+# reltol of the decks
+# ---------------------------------------------------------------------------
+def test_reltol_defaults_to_1e_4(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_RELTOL", raising=False)
+    assert trim.reltol() == 1e-4
+    monkeypatch.setenv("SIGNOFF_RELTOL", "")
+    assert trim.reltol() == 1e-4
+
+
+def test_reltol_of_a_control_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_RELTOL", "1e-05")
+    assert trim.reltol() == 1e-5
+    deck = trim.deck("* header\n.temp 27\n.param vdd=1.8\n.param vddd=1.8\n", "cells.spice", tmp_path,
+                     19, 1.8, 1.8, 27)
+    assert ".options reltol=1e-05\n" in deck
+
+
+@pytest.mark.parametrize("text", ["1e-4x", "fine", "1e-2", "0", "-1e-5"])
+def test_reltol_refuses_a_garbled_or_loose_value(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_RELTOL", text)
+    with pytest.raises(trim.TrimFailed):
+        trim.reltol()

@@ -24,6 +24,12 @@ TCLK = 5.0
 CONVERSION = 20 * TCLK
 HOLD = 100.0
 
+# Maximum time step of a block run. With CLK stopped the step opens through
+# the holds; a run read at its held points only takes long steps, and the
+# step response keeps 0.25 ns, since its fits read between time points.
+STATIC_STEP = 5.0
+RESPONSE_STEP = 0.25
+
 
 class ModelFailed(Exception):
     pass
@@ -74,14 +80,23 @@ def step_pwl(values, starts, lead=2.0):
     return " ".join(points)
 
 
-def block_deck(header, netlist, folder, name, conversions, vdd, vddd, temp):
+def clock_pwl(conversions, starts, end, vddd):
+    """PWL of CLK with no edges while a held conversion stops it, so the time
+    step can open through the hold."""
+    stops = [start + TCLK / 2 + 18.2 * TCLK for (_, _, _, held), start in zip(conversions, starts) if held]
+    points = ["0 0"]
+    rise = TCLK / 2
+    while rise < end:
+        if not any(stop <= rise < stop + HOLD for stop in stops):
+            fall = rise + TCLK / 2
+            points.append(f"{rise:.3f}n 0 {rise + 0.1:.3f}n {vddd} {fall:.3f}n {vddd} {fall + 0.1:.3f}n 0")
+        rise += TCLK
+    return " ".join(points)
+
+
+def block_deck(header, netlist, folder, name, conversions, vdd, vddd, temp, max_step):
     starts, end = timeline(conversions)
     header = conditions(header, vdd, vddd, temp)
-    gate = ["0 1"]
-    for (_, _, _, held), start in zip(conversions, starts):
-        if held:
-            stop = start + TCLK / 2 + 18.2 * TCLK
-            gate.append(f"{stop:.3f}n 1 {stop + 0.05:.3f}n 0 {stop + HOLD:.3f}n 0 {stop + HOLD + 0.05:.3f}n 1")
     high = [{1: vddd, 0: 0, -1: 0}[d] for _, _, d, _ in conversions]
     low = [{1: vddd, 0: vddd, -1: 0}[d] for _, _, d, _ in conversions]
     vin = [v for _, v, _, _ in conversions]
@@ -98,13 +113,11 @@ def block_deck(header, netlist, folder, name, conversions, vdd, vddd, temp):
 {controller(folder)}
 {BLOCK}
 .include "{ROOT}/benches/stage2_load.sp"
-.options reltol=1e-5 vntol=1e-9 abstol=1e-15
+.options reltol={trim.reltol()} vntol=1e-9 abstol=1e-15
 
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vddd}
-VCLK  clk_free 0 pulse(0 {vddd} {TCLK / 2}n 0.1n 0.1n {TCLK / 2 - 0.1}n {TCLK}n)
-VGATE clk_gate 0 pwl({' '.join(gate)})
-BCLK  clk_source 0 v = v(clk_free) * v(clk_gate)
+VCLK  clk_source 0 pwl({clock_pwl(conversions, starts, end, vddd)})
 RCLK  clk_source clk 50
 
 VREFPS refp_source 0 1.15
@@ -135,7 +148,7 @@ X1 vinp vinn vrefp vrefn vcm outp outn clk high low
 + trim0 trim1 trim2 trim3 trim4 vdda 0 vddd 0 mdac_block
 
 .save v(outp) v(outn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vcm) v(x1.xmdac.sump) v(x1.xmdac.sumn) v(x1.phi2)
-.tran 0.1n {end:.3f}n
+.tran 0.1n {end:.3f}n 0 {max_step}n
 
 .control
 run
@@ -145,7 +158,6 @@ let common = (v(outp) + v(outn)) / 2 - v(vcm)
 let input = v(vinp) - v(vinn)
 let reference = v(vrefp) - v(vrefn)
 let phase = v(x1.phi2) / {vddd}
-linearize residue summing common input reference phase
 wrdata {name}.txt residue summing common input reference phase
 .endc
 .end
@@ -481,17 +493,25 @@ def static_points(wave, conversions, starts, code):
     return points
 
 
-def block(header, netlist, folder, name, conversions, vdd, vddd, temp):
-    run(block_deck(header, netlist, folder, name, conversions, vdd, vddd, temp), folder, name)
+def block(header, netlist, folder, name, conversions, vdd, vddd, temp, max_step):
+    run(block_deck(header, netlist, folder, name, conversions, vdd, vddd, temp, max_step), folder, name)
     return waveforms(Path(folder) / f"{name}.txt"), timeline(conversions)[0]
 
 
+AUX = {}
+
+
 def aux(header, netlist, folder, vdd, vddd, temp):
-    output = run(aux_deck(header, netlist, vdd, vddd, temp), folder, f"aux_{vdd}V_{temp}C")
-    (start, ladder), = residue.samples(output, "aux", 2)
-    if not 0 < start < 1000:
-        raise ModelFailed(f"the bias starts in {start:.1f} ns, outside 0 to 1000 ns")
-    return {"bias_start_ns": start, "ladder_ohm": ladder}
+    """Bias start and ladder resistance. A corner at the search conditions
+    reuses the search's run."""
+    key = (float(vdd), float(vddd), float(temp))
+    if key not in AUX:
+        output = run(aux_deck(header, netlist, vdd, vddd, temp), folder, f"aux_{vdd}V_{temp}C")
+        (start, ladder), = residue.samples(output, "aux", 2)
+        if not 0 < start < 1000:
+            raise ModelFailed(f"the bias starts in {start:.1f} ns, outside 0 to 1000 ns")
+        AUX[key] = {"bias_start_ns": start, "ladder_ohm": ladder}
+    return dict(AUX[key])
 
 
 def search_parameters(header, netlist, folder):
@@ -501,7 +521,7 @@ def search_parameters(header, netlist, folder):
     conversions = [(SEARCH_CODES[0], 0.0, 0, False)]
     for code in SEARCH_CODES:
         conversions += [(code, vin, d, True) for vin, d in STATIC]
-    wave, starts = block(header, netlist, folder, "block_search", conversions, vdd, vddd, temp)
+    wave, starts = block(header, netlist, folder, "block_search", conversions, vdd, vddd, temp, STATIC_STEP)
     fits, points = [], []
     for code in SEARCH_CODES:
         found = static_points(wave, conversions, starts, code)
@@ -541,7 +561,7 @@ def corner_parameters(header, netlist, folder, code, ratio_step, vdd, vddd, temp
     """Every parameter at the corner's own supply, temperature and code. The
     ratio is measured at the code, and its step per code comes from the search."""
     conversions = [(code, 0.0, 0, False)] + [(code, vin, d, True) for vin, d in CORNER]
-    wave, starts = block(header, netlist, folder, "block_corner", conversions, vdd, vddd, temp)
+    wave, starts = block(header, netlist, folder, "block_corner", conversions, vdd, vddd, temp, RESPONSE_STEP)
     points = static_points(wave, conversions, starts, code)
     ratio, beta, offset = charge_fit(points)
     parameters = {"ratio_code0": ratio - code * ratio_step, "ratio_step": ratio_step, "beta": beta,

@@ -23,15 +23,14 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model  # noqa: E402
 import residue  # noqa: E402
-import sine  # noqa: E402
+import spectrum  # noqa: E402
 import trim  # noqa: E402
 
 ROOT = model.ROOT
 SAMPLES = 4096
 CYCLES = 2039                   # prime, so every sample falls on a new phase
 AMPLITUDE = 0.6 * 10 ** (-1 / 20)
-BACK_END_BITS = 9
-VREF = 0.6
+VREF = spectrum.VREF
 
 
 class SndrFailed(Exception):
@@ -206,9 +205,9 @@ class Track:
 
 def track_record(text):
     """The tone, the rate and the track lines of benches/track.sp in index order."""
-    cycles, count, peak = sine.tone(text)
+    cycles, count, peak = spectrum.tone(text)
     rate = figures(text, ["rate_msps"])["rate_msps"]
-    ordered = sine.indexed(text, "track", 3, count)
+    ordered = spectrum.indexed(text, "track", 3, count)
     return Track(cycles, count, peak, rate, [row[0] for row in ordered], [row[1] for row in ordered])
 
 
@@ -220,7 +219,7 @@ def ideal_tone(record):
     basis = numpy.column_stack([numpy.sin(step * index), numpy.cos(step * index)])
     (sine_part, cosine_part), *_ = numpy.linalg.lstsq(basis, numpy.asarray(record.vin), rcond=None)
     amplitude = math.hypot(sine_part, cosine_part)
-    if abs(20 * math.log10(amplitude / record.peak)) > sine.PEAK_LIMIT_DB:
+    if abs(20 * math.log10(amplitude / record.peak)) > spectrum.PEAK_LIMIT_DB:
         raise SndrFailed(f"the vin record has a peak of {amplitude:.4f} V, but the tone line gives {record.peak:.4f} V")
 
     phase = step * index + math.atan2(cosine_part, sine_part)
@@ -257,8 +256,8 @@ def track_fit(record):
         raise SndrFailed(f"the tracking fit leaves {residual * 1e6:.2f} uV rms of {rms(error) * 1e6:.2f} uV, "
                          "so the error is not a function of the input and its slope and curvature")
 
-    measured = sine.distortion(list(record.vsampled), record.cycles)["thd_db"]
-    predicted = sine.distortion(list(vin + fitted), record.cycles)["thd_db"]
+    measured = spectrum.distortion(list(record.vsampled), record.cycles)["thd_db"]
+    predicted = spectrum.distortion(list(vin + fitted), record.cycles)["thd_db"]
     missed = abs(10 ** (measured / 10) - 10 ** (predicted / 10))
     if missed > 10 ** (TRACK_MISSED_LIMIT_DBC / 10):
         raise SndrFailed(f"the tracking fit gives a THD of {predicted:.2f} dB, the samples {measured:.2f} dB")
@@ -278,13 +277,6 @@ def front_end(header, netlist, folder, vdd, vddd, temp):
 # ===========================================================================
 # Conversion and spectrum
 # ===========================================================================
-def back_end(vres, bits=BACK_END_BITS, vref=VREF):
-    """Ideal quantiser over the residue range -vref to +vref, mid-tread."""
-    lsb = 2 * vref / 2 ** bits
-    level = max(-2 ** (bits - 1), min(2 ** (bits - 1) - 1, math.floor(vres / lsb + 0.5)))
-    return level * lsb
-
-
 def rebuild(rows, vref=VREF):
     """Input estimates (D Vref + Q(Vres)) / 2 from the sample lines."""
     values = []
@@ -295,22 +287,8 @@ def rebuild(rows, vref=VREF):
             d = model.decision(high, low)
         except residue.BadData as error:
             raise SndrFailed(str(error)) from None
-        values.append((d * vref + back_end(vres)) / 2)
+        values.append((d * vref + spectrum.back_end(vres)) / 2)
     return values
-
-
-def sndr_db(values, cycles):
-    """SNDR of a coherently sampled sine in bin cycles, rectangular window,
-    DC left out."""
-    count = len(values)
-    if count < 64 or not 0 < cycles < count // 2:
-        raise SndrFailed(f"{count} samples with the tone in bin {cycles}")
-    power = numpy.abs(numpy.fft.rfft(numpy.asarray(values) - numpy.mean(values))) ** 2
-    signal = power[cycles]
-    rest = power[1:].sum() - signal
-    if signal <= 0 or rest <= 0:
-        raise SndrFailed("the spectrum has no tone or no noise")
-    return 10 * math.log10(signal / rest)
 
 
 def convert(binary, folder, parameters, code, name):
@@ -339,11 +317,11 @@ def main():
         sampled, node, charged = sampling_noise(header, netlist, folder, vdd, vddd, temp, code)
         tracking = front_end(header, netlist, folder, vdd, vddd, temp)
 
-        ideal = sndr_db(convert(converter, folder, parameters, code, "ideal"), CYCLES)
+        ideal = spectrum.sndr_db(convert(converter, folder, parameters, code, "ideal"), CYCLES)
         parameters.update({term: tracking[term] for term in TRACK_TERMS})
-        quiet = sndr_db(convert(converter, folder, parameters, code, "quiet"), CYCLES)
+        quiet = spectrum.sndr_db(convert(converter, folder, parameters, code, "quiet"), CYCLES)
         parameters.update({"noise_rms": math.hypot(amplify, sampled), "seed": seed})
-        noisy = sndr_db(convert(converter, folder, parameters, code, "noisy"), CYCLES)
+        noisy = spectrum.sndr_db(convert(converter, folder, parameters, code, "noisy"), CYCLES)
     except (SndrFailed, model.ModelFailed, trim.TrimFailed, residue.BadData, KeyError, OSError) as error:
         print(f"Error: sndr: {error}", file=sys.stderr)
         return 1

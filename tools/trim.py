@@ -97,7 +97,7 @@ def deck(header, netlist, folder, code, vdd, vddd, temp):
 {bits}
 .param conversions={len(levels)}
 .csparam conversions={len(levels)}
-.options reltol=1e-5
+.options reltol={reltol()}
 
 VDDA  vdda  0 {{vdd}}
 VDDD  vddd  0 {{vddd}}
@@ -131,6 +131,21 @@ end
 .endc
 .end
 """
+
+
+def reltol():
+    """reltol of the trim, model and sndr decks; a control run sets another
+    with signoff's --at reltol=VALUE."""
+    text = os.environ.get("SIGNOFF_RELTOL")
+    if not text:
+        return 1e-4
+    try:
+        value = float(text)
+    except ValueError:
+        raise TrimFailed(f"reltol {text!r} is not a number") from None
+    if not 1e-7 <= value <= 1e-3:
+        raise TrimFailed(f"reltol {value:g} is outside 1e-7 to 1e-3")
+    return value
 
 
 def conditions(header, vdd, vddd, temp):
