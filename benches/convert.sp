@@ -10,7 +10,7 @@ convert: stage 1 decision and residue over DC inputs at mid trim code
 .param vdd=1.8 vddd=1.8
 .csparam supply_logic = {vddd}
 .csparam conversions  = 23
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vddd}

@@ -16,6 +16,7 @@ power: supply power while converting at 10 MS/s, logic as kit cells
 .csparam supply_logic = {vddd}
 * reltol stays at its default. At 1e-4 the power moves by 0.02 % and the run
 * takes half as long again.
+.options klu
 
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vddd}

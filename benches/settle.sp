@@ -9,7 +9,7 @@ settle: residue 40 ns into phi2 after a full-scale step, against its final value
 
 .param vdd=1.8 vddd=1.8
 .csparam supply_logic = {vddd}
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 * CLK stops low in the last slot of each phi2 for thold, so phi2 stays high
 * and the residue reaches its true final value

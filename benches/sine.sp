@@ -9,7 +9,7 @@ sine: coherent -1 dBFS tone near Nyquist converted by the whole stage
 
 .param vdd=1.8 vddd=1.8
 .csparam supply_logic = {vddd}
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 * Code 19 is the production code of the tt and ss processes (trim table of
 * the datasheet); at ff the trimmed code is 20, so this code leaves the jump

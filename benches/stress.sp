@@ -10,7 +10,7 @@ stress: terminal voltages of the bootstrap and its switches over conversions
 .param vdd=1.8 vddd=1.8
 .csparam supply_logic = {vddd}
 .csparam supply = {vdd}
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vddd}

@@ -10,7 +10,7 @@ track: sampled input of the array alone, coherent tone near Nyquist
 .param vdd=1.8 vddd=1.8
 .param rate_msps = 10
 .param tclk      = {1u / (20 * rate_msps)}
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 * tone
 .param cycles      = 31

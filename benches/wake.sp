@@ -10,7 +10,7 @@ wake: residue of the sixth phi2 after enable against steady state
 .param vdd=1.8 vddd=1.8
 .csparam supply_logic = {vddd}
 .csparam clock = {tclk}
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 * The controller's co-simulation cannot be restarted within one ngspice run,
 * so the three wakes share one transient. The supplies ramp in 100 ns with EN

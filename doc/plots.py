@@ -152,7 +152,7 @@ def trim_curve(runs, output):
 # ===========================================================================
 # Model spectrum
 # ===========================================================================
-def spectrum(runs, output, corner="tt"):
+def sndr_spectrum(runs, output, corner="tt"):
     text = (runs / "sndr" / corner / "noisy.log").read_text()
     values = sndr.rebuild(residue.samples(text, "sample", 3))
     count = len(values)
@@ -204,7 +204,7 @@ def sine_spectrum(runs, output):
 def main(argv):
     runs = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/stage1/spec"
     output = Path(argv[2]) if len(argv) > 2 else ROOT / "doc"
-    for plot in (settling, loop_gains, trim_curve, spectrum, sine_spectrum):
+    for plot in (settling, loop_gains, trim_curve, sndr_spectrum, sine_spectrum):
         plot(runs, output)
     return 0
 

@@ -75,7 +75,7 @@ def test_reltol_of_a_control_run(monkeypatch, tmp_path):
     assert trim.reltol() == 1e-5
     deck = trim.deck("* header\n.temp 27\n.param vdd=1.8\n.param vddd=1.8\n", "cells.spice", tmp_path,
                      19, 1.8, 1.8, 27)
-    assert ".options reltol=1e-05\n" in deck
+    assert ".options reltol=1e-05 klu\n" in deck
 
 
 @pytest.mark.parametrize("text", ["1e-4x", "fine", "1e-2", "0", "-1e-5"])

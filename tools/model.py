@@ -113,7 +113,7 @@ def block_deck(header, netlist, folder, name, conversions, vdd, vddd, temp, max_
 {controller(folder)}
 {BLOCK}
 .include "{ROOT}/benches/stage2_load.sp"
-.options reltol={trim.reltol()} vntol=1e-9 abstol=1e-15
+.options reltol={trim.reltol()} vntol=1e-9 abstol=1e-15 klu
 
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vddd}

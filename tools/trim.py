@@ -97,7 +97,7 @@ def deck(header, netlist, folder, code, vdd, vddd, temp):
 {bits}
 .param conversions={len(levels)}
 .csparam conversions={len(levels)}
-.options reltol={reltol()}
+.options reltol={reltol()} klu
 
 VDDA  vdda  0 {{vdd}}
 VDDD  vddd  0 {{vddd}}
