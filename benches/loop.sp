@@ -9,6 +9,7 @@ loop: amplify-phase loop gains of the MDAC with switches and loads in place
 .include stage2_load.sp
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
+.options klu
 .param vdd=1.8 vddd=1.8
 .param period = 100n
 .param edge   = 0.2n

@@ -24,11 +24,11 @@ XLADDER vrefp vrefn t38 t58 en 0 ladder
 * ---------------------------------------------------------------------------
 * Input ramps
 * ---------------------------------------------------------------------------
-* Each comparator has its own input, 100 mV either side of its threshold in
-* 2 us, so one latch every 10 ns steps the input by 1 mV. The high one rises
-* through +0.15 V and the low one falls through -0.15 V.
+* Each comparator has its own input, 75 mV either side of its threshold in
+* 1.5 us, so one latch every 10 ns steps the input by 1 mV. The high one
+* rises through +0.15 V and the low one falls through -0.15 V.
 VCM   vcm   0 0.85
-VRAMP ramp  0 pwl(0 -0.1 20n -0.1 2.02u 0.1)
+VRAMP ramp  0 pwl(0 -0.075 20n -0.075 1.52u 0.075)
 BHP   hp_src 0 V = v(vcm) + 0.5*(0.15 + v(ramp))
 BHN   hn_src 0 V = v(vcm) - 0.5*(0.15 + v(ramp))
 BLP   lp_src 0 V = v(vcm) + 0.5*(-0.15 - v(ramp))
@@ -51,7 +51,7 @@ CQLB  qlb 0 10f
 
 .control
 save ramp qh ql clk
-tran 50p 2.04u
+tran 50p 1.54u
 let half = 0.5*vdd
 
 * the first latch that decides past the threshold (Q of the high comparator

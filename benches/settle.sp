@@ -41,6 +41,9 @@ VLOAD vload 0 pwl(0 -0.6 {stop1 + 100n} -0.6 {stop1 + 100.5n} 0.6)
 X1 vinp vinn vrefp vrefn vcm outp outn clk rst_n en
 + trim0 trim1 trim2 trim3 trim4 dout0 dout1 dvalid ready vdda 0 vddd 0 stage1_awake
 
+.param vind_start = 0.6
+.include awake.sp
+
 .save v(outp) v(outn) v(vcm) v(x1.phi2)
 .tran 0.2n {stop2 + thold + 5n} 0 5n
 

@@ -10,7 +10,7 @@ track: sampled input of the array alone, coherent tone near Nyquist
 .param vdd=1.8 vddd=1.8
 .param rate_msps = 10
 .param tclk      = {1u / (20 * rate_msps)}
-.options reltol=1e-4 klu
+.options reltol=1e-4
 
 * tone
 .param cycles      = 31
@@ -80,7 +80,7 @@ ROUTP outp vcm 1k
 ROUTN outn vcm 1k
 
 .save v(vind) v(p1e) v(xarray.bsp) v(xarray.bsn)
-.tran 0.1n {(conversions + 1) * 20 * tclk} 0 0.25n
+.tran 0.1n {(conversions + 1) * 20 * tclk}
 
 .control
 run

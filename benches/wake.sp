@@ -51,7 +51,7 @@ X1 vinp vinn vrefp vrefn vcm outp outn clk rst_n en
 + v(x1.xcore.xmdac.vctl) v(x1.xcore.xmdac.xcmfb.topp) v(x1.xcore.xmdac.xcmfb.topn)
 + v(x1.xcore.xmdac.xcmfb.botp) v(x1.xcore.xmdac.xcmfb.botn) v(x1.xcore.vcmi)
 + v(x1.xcore.vbp) v(x1.xcore.vbpc) v(x1.xcore.vbnc)
-.tran 0.5n {sleep_end + 1.1u} 0 100n
+.tran 0.5n {sleep_end + 1.01u} 0 100n
 
 .control
 run

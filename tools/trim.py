@@ -111,8 +111,9 @@ VIND  vind  0 pwl(0 {WARMUP} {pwl})
 X1 vinp vinn vrefp vrefn vcm outp outn clk rst_n en
 + trim0 trim1 trim2 trim3 trim4 dout0 dout1 dvalid ready vdda 0 vddd 0 stage1_awake
 
+* the run ends 2.5 ns after the last residue is read
 .save v(outp) v(outn) v(vinp) v(vinn) v(dout0) v(dout1)
-.tran 0.5n {len(levels) * 100 + 5}n
+.tran 0.5n {len(levels) * 100 - 10}n
 
 .control
 run
