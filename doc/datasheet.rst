@@ -49,7 +49,7 @@ other block, the bootstrap and the sampling array included, as its
 schematic (kit devices, junction areas, estimated wire loads); "schematic"
 means every block as its schematic; "model" means the real-number model of
 section 8 with parameters from extracted block runs. The stage1 run is
-`signoff run signoff/stage1.toml` in the CI run of commit 2406b3c (a fresh
+`signoff run signoff/stage1.toml` in the CI run of commit f064856 (a fresh
 clone, `.ci/run`, on an 8-core machine), and the core run `signoff run
 signoff/core.toml` in the same CI run. The plots are written from the stage1
 run's folders by doc/plots.py (`make plots`), and the picture of the drawn
@@ -198,23 +198,23 @@ schematic", because the stage is not extracted whole).
      - convert, extracted
    * - Residue settling error 40 ns into phi2 (mV)
      - 0.6 V step from reset, 10 MS/s
-     - 0.0043
-     - 0.0043
-     - 0.048
+     - 0.0044
+     - 0.0044
+     - 0.025
      - 0.5 max
      - settle, extracted
    * - Residue 0.5 ns before phi2 (mV)
      - outputs held by the reset phase
-     - 1.20
-     - 1.39
-     - 2.78
+     - 0.60
+     - 0.60
+     - 1.65
      - 50 max
      - settle, extracted
    * - Output CM against VCM, 20 ns and 40 ns into phi2 (mV)
      - 0.6 V steps
-     - 1.67, 1.47
-     - 4.14, 1.79
-     - 14.1, 8.80
+     - 1.73, 1.47
+     - 4.22, 1.79
+     - 7.36, 8.59
      -
      - settle, extracted
    * - Phase margin, differential loop in phi2 (deg)
@@ -317,9 +317,9 @@ schematic", because the stage is not extracted whole).
      - stress, extracted
    * - Settling error at 20 MS/s, 20 ns into phi2 (mV, stretch)
      - 0.6 V step from reset
-     - 0.040
-     - 0.040
-     - 4.13
+     - 0.060
+     - 0.063
+     - 3.91
      - 0.5 max, missed
      - settle, extracted
    * - SNDR at -1 dBFS near Nyquist, ideal 9-bit back end (dB, stretch)
@@ -457,7 +457,7 @@ At 10 MS/s every corner meets the -70 dBc of the sine_thd row, by 6.6 dB at
 ss_hot, where the array alone tracks the tone with -82.4 dBc of THD (the
 sndr bench's tracking run, section 8.4). The ss_cold record at 20 MS/s
 reads -62.5 dBc, mostly the third and fifth harmonics (HD5 -67.0 dBc). This
-is the amplifier's settling at 20 MS/s (4.13 mV at ss_cold, section 11),
+is the amplifier's settling at 20 MS/s (3.91 mV at ss_cold, section 11),
 not sampling. In the stage1 run the array alone tracks at ss_cold with
 -93.2 dBc of THD at 10 MS/s (section 8.4). The stage1 run holds no tracking
 run at 20 MS/s. A `signoff sim` of the track bench at ss_cold and 20 MS/s on
@@ -874,29 +874,29 @@ code.
      - 1.78
      - -2.35
    * - delay, tau (ns)
-     - 0.86, 2.50
-     - 0.47, 3.52
-     - 0.77, 3.12
-     - 1.39, 1.48
+     - 0.87, 2.50
+     - 0.48, 3.52
+     - 0.78, 3.11
+     - 1.40, 1.48
    * - Slew rate (V/ns)
      - 0.240
      - 0.170
      - 0.085
-     - 0.179
+     - 0.175
    * - CM dip of a 0.6 V step at 10 ns (mV), tau_cm (ns)
-     - -23.5, 4.27
-     - -26.6, 6.40
+     - -23.5, 4.28
+     - -26.7, 6.40
      - -60.3, 6.31
-     - -19.6, 2.44
+     - -19.7, 2.45
    * - CM against VCM in steady conversion (mV)
      - -2.03
      - -1.62
      - 8.87
      - -1.72
    * - cm_coupling (per V of residue and V of CM)
-     - 0.0214
-     - 0.0203
-     - -0.0050
+     - 0.0213
+     - 0.0205
+     - -0.0049
      - 0.0255
    * - bias_start (ns)
      - 124
@@ -960,7 +960,7 @@ The model finds the same codes as the transistor trim bench at every corner.
 With the planted bias fault (tests/faults/bias_half_core.patch, half the
 bias current) applied to a copy, the model bench at tt gave 0.06 %, because
 the weaker OTA's D steps settle less than the model's single time constant
-says. The settling row catches that fault at ss_cold, 4.39 mV in the fault
+says. The settling row catches that fault at ss_cold, 3.88 mV in the fault
 run of the stage1 run.
 
 .. image:: settling.png
@@ -1089,7 +1089,7 @@ and extracted by signoff with capacitance only. The other blocks, the
 bootstrap and the sampling array among them, are schematics with junction
 areas and estimated wire loads. The figures below
 come from the core run (`signoff run signoff/core.toml`, the CI run of
-commit 2406b3c) and from layout/coupling.py on its extracted OTA.
+commit f064856) and from layout/coupling.py on its extracted OTA.
 
 .. list-table::
    :header-rows: 1
@@ -1181,8 +1181,8 @@ and the last is a reported figure that gates nothing.
      - Figure
      - Reason
    * - Settling at 20 MS/s (stretch)
-     - 4.13 mV at ss_cold and 1.57 mV at ss_hot against 0.5 mV, 20 ns into
-       phi2, met at tt (0.040 mV) and ff_cold (0.046 mV), stage1 run,
+     - 3.91 mV at ss_cold and 1.64 mV at ss_hot against 0.5 mV, 20 ns into
+       phi2, met at tt (0.063 mV) and ff_cold (0.060 mV), stage1 run,
        extracted
      - The CM loop and the slewing of the largest step take most of the
        22.5 ns phase at the slow corners. One attempt, twice the OTA current,

@@ -562,3 +562,257 @@ crossing was added as a row.
    0.016 uA to 0.91 uA (pdcurrent, `signoff sim` at ff_cold). At l = 0.25 um
    and w = 10 um it is 0.33 uA, within the 2 uA limit and the plan's
    0.6 uA of analog leakage.
+
+15. Sign-off run time
+---------------------
+
+The entries below come from runs of the stage1 benches at tt, by
+`signoff sim` or by hand in its run folders with its ngspice settings, on
+the circuits of commit 1291f26, OTA and CMFB extracted. CPU seconds are
+user and system time of the runs, taken with other runs sharing the
+machine's 8 cores, so they compare with each other and not with the
+README's table.
+
+15.1 Print step taken as the maximum step
+   With no maximum step on .tran, ngspice takes the print step as the
+   largest step. The model bench's block runs (print step 0.1 ns) therefore
+   crossed each of their 100 ns holds in 1000 steps, and the settle deck
+   (0.2 ns) its two 300 ns holds in 3000. The clock of both decks was a
+   free-running pulse gated by a B source, whose breakpoints every 2.5 ns
+   stayed while the clock was stopped. The block runs now take their clock
+   as a PWL of its edges with none in a hold, and the settle deck as three
+   pulse sources in series with a count each, as the wake deck does. Each
+   deck gives .tran a maximum step of its own. The corner block run at tt
+   gave the figures below (reltol 1e-4 except the first row).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block run
+        - CPU (s)
+        - tau_ns
+        - delay_ns
+        - Model jump error (%)
+      * - 0.1 ns steps, reltol 1e-5, as before
+        - 128
+        - 2.5004
+        - 0.866
+        - -0.014510
+      * - 0.1 ns steps
+        - 93
+        - 2.5005
+        - 0.866
+        - -0.014510
+      * - 0.25 ns
+        - 77
+        - 2.4994
+        - 0.868
+        - -0.014509
+      * - 1 ns
+        - 63
+        - 2.4848
+        - 0.897
+        - -0.014506
+      * - 5 ns
+        - 53
+        - 2.4841
+        - 0.899
+        - -0.014506
+
+   Above 0.25 ns the time constant reads short, because its fit takes the
+   residue between time points, where the straight line between two steps
+   lies off the exponential. The corner run keeps 0.25 ns. The search run is
+   read only at its held points, and at 5 ns it took 46 s against 114 s
+   with the same jump errors to 1e-6 %. Holds of 50 ns in place of 100 ns
+   saved nothing more once the step had opened and moved cm_coupling by
+   7 %, so the holds stay. The settle deck at 5 ns took 42 s against 93 s
+   for its two rates at tt and gave the same settling error within 0.1 uV
+   (0.0044 and 0.0404 mV). The power-down current deck switches nothing.
+   With a 50 ns step it took 8 s a run against 50 s at ff_cold, where it
+   read 0.33126 uA with either step, and at tt and ss it gave the
+   datasheet's 0.042 and 0.0071 uA.
+
+15.2 Offset bench against its step
+   The offset bench was tried with a 0.5 ns maximum step in place of its
+   50 ps print step. Over its 30 samples at tt, mean - 3 sigma of the high
+   comparator moved from -38.5 to -41.9 mV and mean + 3 sigma of the low
+   one from +41.9 to +42.7 mV. Each trip point is the first latch that
+   decides past the threshold, and near the trip the decision follows the
+   time step. The bench keeps its 50 ps step.
+
+15.3 Sine and tracking decks
+   The sine deck's runs at tt (10 and 20 MS/s) took 735 s with a 0.5 ns
+   maximum step and 755 s with 1 ns, against 791 s with its 0.25 ns print
+   step, and their SNDR moved by 0.35 to 1.5 dB, so the deck keeps its
+   print step. The array-only tracking deck of the sndr bench took 100 s
+   with a 0.25 ns step against 172 s with its 0.1 ns print step, and its
+   record's THD moved from -92.9 to -91.4 dBc at tt. The record holds the
+   tracking error only to about 2 dB near -90 dBc, and the sndr row, which
+   adds a seeded noise draw to a 9-bit quantiser, follows any change of the
+   record: with 0.25 ns and KLU it read 58.313 dB at ss_hot in a CI run,
+   and with KLU alone at 0.1 ns 58.316 dB (`signoff sim` of the sndr
+   bench), against 58.264 dB with the deck as it was, more than a tenth of
+   the row's 0.26 dB margin. The tracking deck therefore keeps its step and
+   the Sparse solver.
+
+15.4 Bias and ladder run twice at tt
+   The model and sndr benches ran the bias start and ladder deck at the
+   search conditions (27 C, 1.8 V) and again at the corner, which at tt are
+   the same conditions. The corner now takes the search's run.
+
+15.5 reltol of the trim, model and sndr decks
+   The trim deck, the model bench's block runs and trim deck, and the sndr
+   bench's block runs take reltol 1e-4, where they had 1e-5. The control
+   run is `signoff sim signoff/stage1.toml BENCH --at reltol=1e-5` for the
+   trim, model and sndr benches at every corner and sample, and the 1e-4
+   run `signoff run signoff/stage1.toml` in the work tree, both on the
+   decks of commit 7692c22 (Sparse, the tracking deck at a 0.25 ns step).
+   Each figure moved by under a tenth of its margin, as the table shows
+   (jump error, model difference and SNDR at each corner, 1e-5 against
+   1e-4).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Code
+        - Jump error after trim (%)
+        - Model difference (%)
+        - SNDR, model (dB)
+      * - tt
+        - 19, 19
+        - 0.01433, 0.01433
+        - 0.000343, 0.000343
+        - 58.272, 58.272
+      * - ss_hot
+        - 19, 19
+        - 0.00433, 0.00433
+        - 0.001340, 0.001340
+        - 58.279, 58.279
+      * - ss_cold
+        - 19, 19
+        - 0.02967, 0.02967
+        - 0.002226, 0.002224
+        - 59.042, 59.042
+      * - ff_cold
+        - 20, 20
+        - 0.04783, 0.04783
+        - 0.000312, 0.000309
+        - 58.465, 58.465
+
+   The ten mismatch samples chose the same codes at both tolerances (19 in
+   every tt sample, 19, 18, 19, 18, 19 at ss_hot) with the same jump errors
+   to the printed digit but one, ss_hot sample 1, which read 0.05217 % at
+   1e-5 and 0.05225 % at 1e-4. A tenth of the margins is 0.015 % for
+   jump_trimmed, 0.013 % for jump_trimmed_mismatch, 0.0028 % for model_jump
+   and 0.026 dB for the sndr stretch row.
+
+15.6 Sparse matrix solver
+   The decks solved their matrices with ngspice's default Sparse package.
+   With KLU (`.options klu`) the tt runs of the convert, wake, trim and
+   sine decks gave the same printed figures (to the seventh digit but for
+   a few of the wake deck's sleep levels) in 91, 82, 77 and 78 % of the CPU
+   time, each run beside its copy on Sparse, and the loop deck gave the
+   same margins in 85 %. The transient decks, the loop deck and the block
+   runs now take KLU. The noise deck keeps Sparse, because KLU breaks
+   .noise (tool and kit notes, section 2), and so does the tracking deck
+   (15.3). The offset deck took as long with KLU as without and keeps
+   Sparse; the start-up and power-down decks, of 2 to 8 s a run, were not
+   tried.
+
+15.7 First step of the settle deck at ss_cold
+   The settle deck's first judged conversion is its first conversion from
+   the awake start, and the deck did not include benches/awake.sp, so the
+   boost capacitors started uncharged (design note 14.4). At tt the step
+   still came out at +0.6005 V, but at ss_cold the first input was sampled
+   wrong and the +0.6 V step read -0.297 V with Sparse and +0.552 V with
+   KLU, whose operating points of the floating boost nodes differed. The
+   settling row at ss_cold had therefore judged a 0.3 V step (0.048 mV in
+   the stage1 runs of the landings since the bootstrap). The deck now
+   includes benches/awake.sp at its first input level. Both steps reach
+   +/-0.6005 V at every corner, KLU and Sparse give the same ss_cold
+   figures (0.0251 mV, `signoff sim` of the settle bench), and the worst
+   settling error is 0.025 mV at ss_cold.
+
+15.8 Runs past their last reading
+   The trim deck ran 17.5 ns past its last residue, 3 % of each of its
+   runs, and the wake deck 100 ns past the steady point of its third case.
+   Both now end a few ns after their last reading, with the same figures
+   to the printed digit at tt, ss_hot and every wake corner. The offset
+   bench ramped each comparator's input 100 mV either side of its threshold,
+   where the worst sample of 30 trips 36.5 mV away; it now ramps 75 mV, 1.5
+   times the offset rows' 50 mV, on the same 1 mV grid of input levels at
+   the latch edges, and gave the same offsets at every sample.
+
+
+15.9 CPU time of the CI runs
+   The table gives the CPU seconds of the main benches, all runs of each,
+   in the CI runs of this step (a fresh clone, `.ci/run`, 8 cores, taken
+   from /proc by run folder) beside the plan's reference run of 1291f26.
+   7692c22 holds reltol 1e-4, the opened steps, the single bias run and
+   the tracking deck at 0.25 ns (15.1, 15.3 to 15.5), ec2a851 adds KLU
+   (15.6), also in the tracking deck, and
+   f064856 takes the tracking deck back to its own step and Sparse (15.3),
+   starts the settle deck's boost capacitors charged (15.7) and shortens
+   the trim, wake and offset runs (15.8).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - 1291f26 (plan)
+        - 7692c22
+        - ec2a851
+        - f064856
+      * - trim
+        - 4,071
+        - 3,026
+        - 2,584
+        - 3,081
+      * - sine
+        - 2,395
+        - 3,268
+        - 2,285
+        - 2,308
+      * - sndr
+        - 1,978
+        - 1,401
+        - 1,143
+        - 1,558
+      * - convert
+        - 1,206
+        - 1,527
+        - 1,224
+        - 1,535
+      * - model
+        - 1,194
+        - 779
+        - 574
+        - 542
+      * - wake
+        - 775
+        - 1,067
+        - 760
+        - 849
+      * - offset
+        - 408
+        - 462
+        - 458
+        - 341
+      * - whole CI run
+        - 12,661
+        - 12,341
+        - 9,744
+        - 10,927
+
+   The convert and sine decks were the same in the runs of ec2a851 and
+   f064856, yet the convert bench took 1,224 s in one and 1,535 s in the
+   other, so a bench's CPU time on this machine moves by up to a quarter
+   between CI runs, with eight runs sharing the cores. Alone, the trim deck
+   at tt took 34 s, against 43 s with three other runs beside it. The
+   plan's reference run also ran the unchanged decks faster: the sine
+   bench's runs, on Sparse there and here, took 2,395 s there against 3,268
+   s in the run of 7692c22. The CI CPU time of f064856 is 10,927 s, over the
+   10,000 s aimed at, and stays in signoff/pending; the further cuts that
+   were tried moved figures (the sine deck's step, 15.3; the offset deck's
+   step, 15.2; the tracking deck, 15.3) and were not kept.

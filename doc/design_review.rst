@@ -331,3 +331,66 @@ supply ramp) are built in later steps and are not listed here yet.
        is measured, not added.
      - sndr.sndr_db at every corner, with the tracking error and the noise:
        see section 8.4 of the datasheet.
+
+Fourth round
+------------
+
+A fourth review read the bootstrapped front end and the CI run that landed
+it, ran that run again in a fresh clone pinned to 2 cores, and read the
+repair plan. The rows below are those of the run-time step. The bootstrap's
+rows (Y1 to Y3, Y6, Y7, Z1, Z2 and Z5 to Z7) and those of the sine against
+the reference at the pins (Y4 and Z3) come with the steps that build their
+fixes and are not listed here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 9 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y5
+     - CI took 12,661 CPU seconds in a fresh clone of 1291f26, 29.8 minutes
+       on 8 cores and 108 of its 120 minutes when pinned to 2 cores, and the
+       drawn array's and comparators' configurations add about 1,550 CPU
+       seconds.
+     - serious
+     - CPU time is the budget. .ci/run prints its own wall and CPU time
+       (user and system of every child), and the README records both with
+       each bench's CPU seconds. The transients are lighter with every row,
+       corner, sample, input point and fault kept (design notes, section
+       15).
+     - The "CI time" line of .ci/run in the CI run of f064856: 1545 s of
+       wall time and 10,927 CPU seconds on 8 cores, over the 10,000 s aimed
+       at and listed in signoff/pending (README, sections 6 and 8).
+   * - Y8
+     - .ci/run installed pytest and numpy into whatever python3 came first
+       on PATH, which the Debian interpreter refuses as externally managed
+       (PEP 668). tools/sine.py and tools/sndr.py imported each other.
+     - minor
+     - .ci/run makes a virtual environment in build/venv where the
+       interpreter's standard library is marked EXTERNALLY-MANAGED, and
+       installs the packages there. The spectral functions, the tone
+       readers and the ideal back end are in tools/spectrum.py, which both
+       scripts import.
+     - The install steps of .ci/run and `make unit-test` in a fresh clone
+       with an empty HOME and /usr/bin/python3 (3.13) first on PATH: the
+       environment was made and 415 unit tests passed. The imports were
+       read: sine.py and sndr.py import spectrum, residue and (sndr) model
+       and trim, and not each other.
+   * - Z4
+     - A budget of 9,500 CPU seconds cannot be met without dropping
+       coverage, because the trim and model decks need reltol 1e-5 unless
+       a control run shows otherwise, and the stress bench from a wake at
+       every corner adds about 850 s.
+     - serious
+     - 11,000 CPU seconds for the stage1 and core configurations, with
+       this step at 10,000. The trim, model and sndr decks run at reltol
+       1e-4, held against a control run at 1e-5 at every corner, and their
+       block runs take a maximum step that opens through the holds.
+     - The control run of the design notes, section 15.5, where every
+       figure moved by under a tenth of its margin; the CPU time of the CI
+       runs of this step, 9,744 to 12,341 s (design notes, section 15.9).
+

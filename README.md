@@ -43,7 +43,7 @@ procedure and codes, the three-path OTA against a plain folded cascode, the
 real-number model with its parameters and agreement, the layout, the
 controller's flow results and what is not met, with its plots.
 
-The figures below come from the CI run of commit 2406b3c (section 8): one
+The figures below come from the CI run of commit f064856 (section 8): one
 `signoff run signoff/stage1.toml` and one `signoff run signoff/core.toml`,
 at the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high),
 ss_cold (1.71 V, -40 C, res and cap high) and ff_cold (1.89 V, -40 C, res
@@ -61,7 +61,7 @@ lists the stretch rows and the plan targets still missed.
 |---|---|---|---|---|---|
 | convert_typical (input rebuilt from D and residue, error from best-fit line) | at most 1 LSB | 0.53 LSB | tt | | stage1 |
 | convert | at most 1 LSB | 0.57 LSB | ff_cold | 0.47 to 0.57 | stage1 |
-| settling, 40 ns into phi2 after a 0.6 V step, 10 MS/s | at most 0.5 mV | 0.048 mV | ss_cold | 0.0043 to 0.048 | stage1 |
+| settling, 40 ns into phi2 after a 0.6 V step, 10 MS/s | at most 0.5 mV | 0.025 mV | ss_cold | 0.0044 to 0.025 | stage1 |
 | phase_margin, differential loop in phi2 | at least 60 deg | 78.7 deg | ff_cold | 78.7 to 87.6 | stage1, core |
 | cm_phase_margin, CM loop through the CMFB | at least 45 deg | 85.6 deg | ff_cold | 85.6 to 89.6 | stage1 |
 | jump_trimmed, residue jump after trim | at most 0.2 % | 0.048 % | ff_cold | 0.0043 to 0.048 | stage1 |
@@ -79,12 +79,12 @@ lists the stretch rows and the plan targets still missed.
 | convert_mismatch (project row), 5 samples at tt | at most 1 LSB | 0.60 LSB | tt sample 1 | 0.48 to 0.60 | stage1 |
 | comparator_offset_high and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | -38.5 mV | tt | -38.5 to +30.1 | stage1 |
 | comparator_offset_low and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | +41.9 mV | tt | -38.1 to +41.9 | stage1 |
-| reset_residue (project row), residue 0.5 ns before phi2 | at most 50 mV | 2.78 mV | ss_hot | 1.20 to 2.78 | stage1 |
+| reset_residue (project row), residue 0.5 ns before phi2 | at most 50 mV | 1.65 mV | ss_cold | 0.60 to 1.65 | stage1 |
 | sine_thd (project row), THD of a -1 dBFS tone at 4.84 MHz, harmonics 2 to 5 of the unquantised rebuild, whole stage in transistors without device noise, 10 MS/s | at most -70 dBc | -76.6 dBc | ss_hot | -80.9 to -76.6 | stage1 |
 | bootstrap_stress (project row), worst gate-source, gate-drain, drain-source or junction voltage of a bootstrap or input-switch device, input at both ends of its range | at most 1.98 V | 1.957 V | ff_cold | ff_cold only | stage1 |
 | jump_untrimmed at code 16 (reported) | none | 0.33 % | | 0.28 to 0.33, jump short | stage1 |
 | slope_gain after trim (reported) | none | 2.0021 | | 2.0004 to 2.0021 | stage1 |
-| settling_20msps (stretch) | at most 0.5 mV | 4.13 mV, missed | ss_cold | 0.040 to 4.13 | stage1 |
+| settling_20msps (stretch) | at most 0.5 mV | 3.91 mV, missed | ss_cold | 0.060 to 3.91 | stage1 |
 | sndr at -1 dBFS near Nyquist, ideal 9-bit back end, front end's tracking error, noise from kT/C and .noise (stretch, model) | at least 58 dB | 58.26 dB | ss_hot | 58.26 to 59.04 | stage1 |
 | sine_sndr (stretch), SNDR of the sine_thd record with an ideal 9-bit back end | at least 58 dB | 59.86 dB | ss_cold | 59.86 to 60.25 | stage1 |
 | sine_thd_20msps (stretch), 9.69 MHz at 20 MS/s, ss_cold and tt | at most -70 dBc | -62.5 dBc, missed | ss_cold | -74.9 to -62.5 | stage1 |
@@ -111,11 +111,17 @@ record misses because the amplifier does not settle in the shorter phase
 (settling_20msps), not because of sampling. These two rows gate nothing
 until the 20 MS/s mode exists.
 
+The settle deck now starts its boost capacitors charged, as the other
+decks that start awake do. Before, its first step at ss_cold came out at
+-0.30 V in place of +0.60 V, so the landings since the bootstrap judged a
+0.3 V step there (0.048 mV); the full step gives 0.025 mV (design notes,
+15.7).
+
 The setup slack at 400 MHz (20 MS/s), reported by the flow bench and gating
 nothing, is -1.88 ns. The four planted faults of the stage1 run are all
 caught: the bias start device left out (bias_startup), READY one amplify
 phase early (logic_bench), two of the four units of the constant-gm core
-left out (settling, 4.39 mV at ss_cold), which also moves the model's slew
+left out (settling, 3.88 mV at ss_cold), which also moves the model's slew
 rate, time constant and gain, and the hold cascode of the bootstrap with
 its body on the substrate in place of its own isolated p-well
 (tests/faults/cascode_body_on_substrate.patch, caught by bootstrap_stress
@@ -143,8 +149,9 @@ common mode within 6.3 mV of VCM at every corner, with no hold carrying more
 than 0.02 nA, before it measures the margins (core run). The differential
 crossover is 44 to 71 MHz, the gain margin 22.7 to 27.6 dB, and the CM
 crossover 17 to 26 MHz, 0.37 to 0.39 of the differential one (stage1 run).
-The settle deck gives an output CM error of 1.7 to 14.1 mV 20 ns into phi2
-and 1.5 to 8.8 mV at 40 ns, the largest at ss_cold (stage1 run). The OTA
+The settle deck gives an output CM error of 1.7 to 7.4 mV 20 ns into phi2,
+the largest at ss_hot, and 1.5 to 8.6 mV at 40 ns, the largest at ss_cold
+(stage1 run). The OTA
 open-loop bench (benches/ota_open.sp, `signoff sim` at tt, extracted OTA)
 gives 67.5 dB of DC gain, 158 MHz of unity-gain frequency into 1.05 pF, a
 Gm of 1.14 mS, and 243 uA. The comparator bench (`signoff sim` on commit
@@ -228,10 +235,12 @@ and a fixed 16 units to Cf, so the residue jump scales as
 starts in slot 0 of an awake conversion with the CMFB preset on
 (stage1_awake, and stage1_gates_awake for the power bench), so the stage
 converts from its first conversion. Nothing sets the charge of the boost
-capacitors at such a start, so the convert, power, sine and stress decks
-include benches/awake.sp, which starts each boost capacitor at VDDA across
-on the deck's first input level, as in steady conversion. The product
-charges them in power-down and in every hold phase. The output reset holds
+capacitors at such a start, so the convert, settle, power, sine and stress
+decks include benches/awake.sp, which starts each boost capacitor at VDDA
+across on the deck's first input level, as in steady conversion. The trim
+deck and the model's block runs begin with a conversion that no figure
+reads. The product charges the capacitors in power-down and in every hold
+phase. The output reset holds
 the outputs at VCM through the whole phi1 half and opens on the edge that
 raises phi2.
 
@@ -268,42 +277,55 @@ the plan, with the run that covers each finding, in the design review.
 ## 6. Run time
 
 Each bench run is one ngspice process on one core, and a command bench runs
-its simulations one after another. The times below are wall times of the
-runs of the stage1 sign-off run inside the CI run of section 8 (commit
-2406b3c), from the creation of each run's folder to the end of its log, with
-eight runs at a time on an 8-core machine. The plan set no budget for the
-sine and stress benches.
+its simulations one after another. CI's budget is CPU time, because CI may
+run on a machine of 2 cores: the plan allows the stage1 and core
+configurations 11,000 CPU seconds once the bootstrap stress bench runs at
+every corner, and this step aims at 10,000. The table gives user and system
+CPU seconds of the runs of the CI run of section 8 (commit f064856), taken
+from /proc every 0.25 s by each run's folder, and the wall time of one run,
+with eight runs at a time on an 8-core machine. The plan's budget is in
+minutes of one core a run; it set none for the offset, sine and stress
+benches.
 
-| Bench | Runs | Time of one run | Budget of the plan |
-|---|---|---|---|
-| convert (23 conversions) | 9 (4 corners, 5 samples) | 119 to 147 s | 4 min |
-| settle (10 and 20 MS/s) | 8 | 28 to 32 s | 1 min |
-| loop | 4 | 16 to 19 s | 0.5 min |
-| trim (search and check) | 14 | 238 to 363 s | 6 min |
-| wake (three cases in one transient) | 4 | 198 to 211 s | 1.5 min |
-| power (logic as kit cells, awake start) | 1 | 89 s | 3 min |
-| pdcurrent | 4 | 35 to 36 s | 1 min |
-| startup | 4 | 2 s | 0.3 min |
-| offset (comparator offset, mismatch) | 30 | 12 to 13 s | |
-| sine (64 conversions) | 6 (4 corners at 10 MS/s, ss_cold and tt at 20 MS/s) | 341 to 404 s | |
-| stress (five conversions, input at both ends) | 1 (ff_cold) | 54 s | |
-| model (two block runs, bias and ladder, model search, trim deck) | 4 | 288 to 303 s | 3 min |
-| sndr (as model, plus a tracking run of the array, a .noise run, an AC run and three model conversions) | 4 | 467 to 481 s | 1 min |
-| logic (logic bench and reset test in Icarus) | 1 | 1 s | 4 min with flow |
-| flow (OpenROAD, then timing at 200 and 400 MHz) | 1 | 70 s | 4 min with logic |
+| Bench | Runs | CPU of one run | CPU of all runs | Wall time of one run | Budget of the plan |
+|---|---|---|---|---|---|
+| convert (23 conversions) | 9 (4 corners, 5 samples) | 133 to 206 s | 1,535 s | 133 to 207 s | 4 min |
+| settle (10 and 20 MS/s) | 8 | 12 to 19 s | 127 s | 12 to 20 s | 1 min |
+| loop | 4 | 14 to 19 s | 69 s | 14 to 19 s | 0.5 min |
+| trim (search and check) | 14 | 149 to 291 s | 3,081 s | 150 to 294 s | 6 min |
+| wake (three cases in one transient) | 4 | 191 to 223 s | 849 s | 192 to 224 s | 1.5 min |
+| power (logic as kit cells, awake start) | 1 | 70 s | 70 s | 71 s | 3 min |
+| pdcurrent | 4 | 6 to 8 s | 30 s | 6 to 8 s | 1 min |
+| startup | 4 | 2 s | 8 s | 2 s | 0.3 min |
+| offset (comparator offset, mismatch) | 30 | 10 to 15 s | 341 s | 10 to 15 s | |
+| sine (64 conversions) | 6 (4 corners at 10 MS/s, ss_cold and tt at 20 MS/s) | 325 to 419 s | 2,308 s | 327 to 422 s | |
+| stress (five conversions, input at both ends) | 1 (ff_cold) | 47 s | 47 s | 47 s | |
+| model (two block runs, bias and ladder, model search, trim deck) | 4 | 131 to 144 s | 542 s | 133 to 144 s | 3 min |
+| sndr (as model, plus a tracking run of the array, a .noise run, an AC run and three model conversions) | 4 | 383 to 397 s | 1,558 s | 389 to 402 s | 1 min |
+| logic (logic bench and reset test in Icarus) | 1 | 0.2 s | 0.2 s | 0.3 s | 4 min with flow |
+| flow (OpenROAD, then timing at 200 and 400 MHz) | 1 | 71 s | 71 s | 78 s | 4 min with logic |
+| planted faults of stage1 (settling at 4 corners, stress, start-up, logic) | 4 | 0.3 to 49 s | 103 s | 0.5 to 50 s | 2.5 min |
+| core configuration (DRC, LVS, extraction, loop at 4 corners, layout fault) | 1 | 78 s | 78 s | 24 s | |
 
-The wake bench is over its budget of 1.5 minutes by up to 121 s: its
-third case sleeps 20 us and wakes the whole stage, in the same transient as
-the first two cases, because the controller's co-simulation cannot be
-restarted within one ngspice run. The model bench is over its 3 minutes by
-up to 123 s, because the trim code is searched on the model, which
-needs its own block run at 27 C and 1.8 V before the block run at the
-corner. The sndr bench repeats the model bench's two block runs, because
-benches share no results, and adds its tracking run, so it is over its
-budget of 1 minute by up to 421 s. The trim bench's longest run, a
-mismatch sample at ss_hot, is 3 s over its 6 minutes. The stage1 sign-off
-run took 1690 s for its rows and 62 s for its planted faults, and the core
-run about 31 s.
+The runs in folders add up to 10,819 s, and signoff, make, the unit tests
+and the builds to about 90 s more. The trim, model and sndr decks run at
+reltol 1e-4, held against a control run at 1e-5. The block runs of the
+model and sndr benches, the settle deck and the power-down deck open their
+time step where nothing switches, and the transient decks solve with KLU
+(design notes, section 15).
+
+The convert bench's deck did not change between the CI runs of ec2a851
+(1,224 s) and f064856 (1,535 s), nor the sine bench's (2,285 and 2,308 s),
+so the CPU time of the same runs varies by up to a quarter from one CI run
+to the next on this machine. The wake bench is over its budget of 1.5
+minutes by up to 133 s, because its third case sleeps 20 us and wakes the
+whole stage in the same transient as the first two cases, as the
+controller's co-simulation cannot be restarted within one ngspice run. The
+sndr bench repeats the model bench's block runs, since benches share no
+results, and adds its tracking run, so it is over its budget of 1 minute
+by up to 337 s. The other benches are within their budgets. The stage1
+sign-off run took 1,459 s for its rows and 51 s for its planted faults, and
+the core run about 31 s.
 
 ## 7. Repository
 
@@ -322,21 +344,31 @@ run about 31 s.
 
 ## 8. Continuous integration
 
-.ci/run installs pytest and numpy (and the klayout module where the image
-has no PYTHON_EXE), checks that ngspice, Icarus Verilog, Yosys, OpenROAD,
-Magic, Netgen, KLayout and signoff are on the machine, runs `make` and `make
-test`, and prints signoff/pending. `make test` runs the unit tests, the RTL
-test, `signoff run` on signoff/core.toml and signoff/stage1.toml, and the
-coupling figures of the extracted OTA. Run as CI runs it, in a fresh clone
-of commit 2406b3c with an empty HOME and CI=true on the 8-core machine of
-section 6, it took 1784 s (29.7 minutes) against the 30 minutes
-that CI aims at. 407 unit tests passed, the RTL test gave 7300 passed and 0
-failed, core and stage1 both ended SIGNOFF PASS with their planted faults
-caught (one in core, four in stage1), and the coupling of each output to
-each summing node printed 0.0000 fF. The clone had no shared workspace
-beside it, so the lock check of both runs had nothing to compare and read
-N/A. Run the same way, commit e7a70fd took 1834 s (30.6 minutes),
-34 s over the aim, and the review commit c3924a1 (the sine post script reads
-the logic supply from its log, circuits and figures unchanged) passed in
-1741 s (29.0 minutes) with 408 unit tests, so the wall time of the same
-circuits varies by about a minute around the aim.
+.ci/run installs pytest and numpy, into a virtual environment under
+build/venv where the interpreter is externally managed (PEP 668), and the
+klayout module where the image has no PYTHON_EXE. It checks that ngspice,
+Icarus Verilog, Yosys, OpenROAD, Magic, Netgen, KLayout and signoff are on
+the machine, runs `make` and `make test`, prints signoff/pending, and last
+prints its own wall time and CPU time (user and system of every child).
+`make test` runs the unit tests, the RTL test, `signoff run` on
+signoff/core.toml and signoff/stage1.toml, and the coupling figures of the
+extracted OTA.
+
+Run as CI runs it, in a fresh clone of commit f064856 with an empty HOME
+and CI=true, a copy of the shared workspace beside it, on the 8-core machine
+of section 6, it took 1545 s of wall time (25.8 minutes) and 10,927 CPU
+seconds (10,792 user, 135 system). 415 unit tests passed, the RTL test gave
+7300 passed and 0 failed, core and stage1 both ended SIGNOFF PASS with
+their planted faults caught (one in core, four in stage1), the lock check
+of both passed, and the coupling of each output to each summing node
+printed 0.0000 fF. The CPU time is over the 10,000 s that this step aims
+at, and signoff/pending lists it. The same way, commit ec2a851 (the
+tracking deck on KLU at a 0.25 ns step, the settle deck without its
+boost-capacitor start) took 1394 s and 9,744 CPU seconds, and commit
+7692c22 (before KLU) 1797 s and 12,341 CPU seconds. In the plan's
+reference run of commit 1291f26 (12,661 CPU seconds) the offset bench, whose
+deck did not change until f064856, took 408 s, against 462 and 458 s in the
+runs of 7692c22 and ec2a851 here.
+The install steps of .ci/run and `make unit-test` were also run in a fresh
+clone with an empty HOME and the Debian /usr/bin/python3 first on PATH; the
+virtual environment was made and the 415 unit tests passed.
