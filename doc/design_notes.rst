@@ -754,7 +754,7 @@ README's table.
    (15.6), also in the tracking deck, and
    f064856 takes the tracking deck back to its own step and Sparse (15.3),
    starts the settle deck's boost capacitors charged (15.7) and shortens
-   the trim, wake and offset runs (15.8).
+   the trim, wake and offset runs (15.8). 6cc5cfa changes documents alone.
 
    .. list-table::
       :header-rows: 1
@@ -764,46 +764,55 @@ README's table.
         - 7692c22
         - ec2a851
         - f064856
+        - 6cc5cfa
       * - trim
         - 4,071
         - 3,026
         - 2,584
         - 3,081
+        - 2,031
       * - sine
         - 2,395
         - 3,268
         - 2,285
         - 2,308
+        - 2,082
       * - sndr
         - 1,978
         - 1,401
         - 1,143
         - 1,558
+        - 1,363
       * - convert
         - 1,206
         - 1,527
         - 1,224
         - 1,535
+        - 1,100
       * - model
         - 1,194
         - 779
         - 574
         - 542
+        - 429
       * - wake
         - 775
         - 1,067
         - 760
         - 849
+        - 663
       * - offset
         - 408
         - 462
         - 458
         - 341
+        - 307
       * - whole CI run
         - 12,661
         - 12,341
         - 9,744
         - 10,927
+        - 8,601
 
    The convert and sine decks were the same in the runs of ec2a851 and
    f064856, yet the convert bench took 1,224 s in one and 1,535 s in the
@@ -812,7 +821,8 @@ README's table.
    at tt took 34 s, against 43 s with three other runs beside it. The
    plan's reference run also ran the unchanged decks faster: the sine
    bench's runs, on Sparse there and here, took 2,395 s there against 3,268
-   s in the run of 7692c22. The CI CPU time of f064856 is 10,927 s, over the
-   10,000 s aimed at, and stays in signoff/pending; the further cuts that
-   were tried moved figures (the sine deck's step, 15.3; the offset deck's
-   step, 15.2; the tracking deck, 15.3) and were not kept.
+   s in the run of 7692c22. The same code took 10,927 s in the CI run of
+   f064856 and 8,601 s in that of 6cc5cfa, so the 10,000 s aimed at is met
+   in one run of two, and the aim stays in signoff/pending. The further
+   cuts that were tried moved figures (the sine deck's step, 15.3; the
+   offset deck's step, 15.2; the tracking deck, 15.3) and were not kept.

@@ -364,7 +364,8 @@ fixes and are not listed here yet.
        15).
      - The "CI time" line of .ci/run in the CI run of f064856: 1545 s of
        wall time and 10,927 CPU seconds on 8 cores, over the 10,000 s aimed
-       at and listed in signoff/pending (README, sections 6 and 8).
+       at, and 1240 s and 8,601 s in that of 6cc5cfa with the same code;
+       the aim stays in signoff/pending (README, sections 6 and 8).
    * - Y8
      - .ci/run installed pytest and numpy into whatever python3 came first
        on PATH, which the Debian interpreter refuses as externally managed
@@ -392,5 +393,5 @@ fixes and are not listed here yet.
        block runs take a maximum step that opens through the holds.
      - The control run of the design notes, section 15.5, where every
        figure moved by under a tenth of its margin; the CPU time of the CI
-       runs of this step, 9,744 to 12,341 s (design notes, section 15.9).
+       runs of this step, 8,601 to 12,341 s (design notes, section 15.9).
 

@@ -305,7 +305,7 @@ benches.
 | logic (logic bench and reset test in Icarus) | 1 | 0.2 s | 0.2 s | 0.3 s | 4 min with flow |
 | flow (OpenROAD, then timing at 200 and 400 MHz) | 1 | 71 s | 71 s | 78 s | 4 min with logic |
 | planted faults of stage1 (settling at 4 corners, stress, start-up, logic) | 4 | 0.3 to 49 s | 103 s | 0.5 to 50 s | 2.5 min |
-| core configuration (DRC, LVS, extraction, loop at 4 corners, layout fault) | 1 | 78 s | 78 s | 24 s | |
+| core configuration (DRC, LVS, extraction, loop at 4 corners, layout fault) | 1 | 78 s | 78 s | 31 s | |
 
 The runs in folders add up to 10,819 s, and signoff, make, the unit tests
 and the builds to about 90 s more. The trim, model and sndr decks run at
@@ -362,7 +362,12 @@ seconds (10,792 user, 135 system). 415 unit tests passed, the RTL test gave
 their planted faults caught (one in core, four in stage1), the lock check
 of both passed, and the coupling of each output to each summing node
 printed 0.0000 fF. The CPU time is over the 10,000 s that this step aims
-at, and signoff/pending lists it. The same way, commit ec2a851 (the
+at. Run again the same way, commit 6cc5cfa, whose circuits, decks and
+scripts are those of f064856 and whose change is to the documents alone,
+took 1240 s and 8,601 CPU seconds (8,494 user, 107 system), with every
+check and figure as above. The same code therefore takes 8,601 to 10,927
+CPU seconds on this machine, and signoff/pending keeps the aim as not held
+reliably. The same way, commit ec2a851 (the
 tracking deck on KLU at a 0.25 ns step, the settle deck without its
 boost-capacitor start) took 1394 s and 9,744 CPU seconds, and commit
 7692c22 (before KLU) 1797 s and 12,341 CPU seconds. In the plan's
