@@ -366,7 +366,9 @@ at. Run again the same way, commit 6cc5cfa, whose circuits, decks and
 scripts are those of f064856 and whose change is to the documents alone,
 took 1240 s and 8,601 CPU seconds (8,494 user, 107 system), with every
 check and figure as above. Commit 2d413c1, documents alone again, took 1308 s and
-9,214 CPU seconds (9,099 user, 115 system), with every check as above. The same code therefore takes 8,601 to 10,927
+9,214 CPU seconds (9,099 user, 115 system), with every check as above. Commit
+bc2e72b, run under `time`, took 1452 s and 10,449 CPU seconds (10,318
+user, 131 system), again with every check as above. The same code therefore takes 8,601 to 10,927
 CPU seconds on this machine, and signoff/pending keeps the aim as not held
 reliably. The same way, commit ec2a851 (the
 tracking deck on KLU at a 0.25 ns step, the settle deck without its
