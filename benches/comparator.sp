@@ -50,10 +50,10 @@ RT38  ref38_src  ref38 50
 * One priming decision below threshold, then +1 mV and -1 mV, so that Q
 * rises in the second conversion and QB in the third.
 VCLK  clk 0 PULSE(0 {vdd} 40n 0.2n 0.2n 4.8n 100n)
-XCMP  inp inn ref58 ref38 clk q qb vdda 0 comparator
+XCMP  inp inn ref58 ref38 clk 0 q qb vdda 0 comparator
 CLQ   q   0 10f
 CLQB  qb  0 10f
-XTAPS inp_taps inn_taps t58 t38 clk q_taps qb_taps vdda 0 comparator
+XTAPS inp_taps inn_taps t58 t38 clk 0 q_taps qb_taps vdda 0 comparator
 CLQT  q_taps  0 10f
 CLQBT qb_taps 0 10f
 

@@ -18,16 +18,20 @@
 * ===========================================================================
 * References and input
 * ===========================================================================
-VREFPS refp_source 0 1.15
+* They fall to 0 in 20 ns from drive_end, which only the stress deck brings
+* inside its run, ahead of the supplies.
+.param drive_end = 1
+VDRIVE drive 0 pwl(0 1 {drive_end} 1 {drive_end + 20n} 0)
+VREFPS refp_source 0 pwl(0 1.15 {drive_end} 1.15 {drive_end + 20n} 0)
 RREFP  refp_source vrefp 25
-VREFNS refn_source 0 0.55
+VREFNS refn_source 0 pwl(0 0.55 {drive_end} 0.55 {drive_end + 20n} 0)
 RREFN  refn_source vrefn 25
-VCMS   cm_source   0 0.85
+VCMS   cm_source   0 pwl(0 0.85 {drive_end} 0.85 {drive_end + 20n} 0)
 RCM    cm_source   vcm   25
 
-BINP inp_source 0 v = 0.85 + v(vind) / 2
+BINP inp_source 0 v = (0.85 + v(vind) / 2) * v(drive)
 RINP inp_source vinp 50
-BINN inn_source 0 v = 0.85 - v(vind) / 2
+BINN inn_source 0 v = (0.85 - v(vind) / 2) * v(drive)
 RINN inn_source vinn 50
 
 VTRIM0 trim0 0 {trim0 * vddd}

@@ -74,7 +74,7 @@ VTR4B tr4b 0 0
 * by voltage and by current injection.
 Xbias vbp vbc vbpc vbnc vcmi pd pdb vdda 0 bias
 Xarray vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn
-+ p1 p1 p1e p1eb p2 p2b rs rsb sp spb sn snb sz szb pd
++ p1 p1 p1e p1eb p2 p2b rs rsb sp spb sn snb sz szb pd pd
 + tr0 tr1 tr2 tr3 tr4 tr0b tr1b tr2b tr3b tr4b vdda 0 caparray
 
 VINJP gate_p   sump      dc 0 ac 0

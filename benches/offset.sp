@@ -42,8 +42,8 @@ RLN   ln_src ln 50
 * Latch clock and comparators
 * ---------------------------------------------------------------------------
 VCLK  clk 0 PULSE(0 {vdd} 5n 0.2n 0.2n 4.8n 10n)
-XHIGH hp hn t58 t38 clk qh qhb vdda 0 comparator
-XLOW  lp ln t38 t58 clk ql qlb vdda 0 comparator
+XHIGH hp hn t58 t38 clk 0 qh qhb vdda 0 comparator
+XLOW  lp ln t38 t58 clk 0 ql qlb vdda 0 comparator
 CQH   qh  0 10f
 CQHB  qhb 0 10f
 CQL   ql  0 10f

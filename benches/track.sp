@@ -68,17 +68,23 @@ Xdrivers phi1 phi1e phi2 low reset low low phi2 low low tq0 tq1 low low tq4
 + p1 p1b p1e p1eb p2 p2b rs rsb lat sp spb sn snb sz szb pr prb pda pdab
 + tr0 tr1 tr2 tr3 tr4 tr0b tr1b tr2b tr3b tr4b vddd 0 drivers
 
-Xbootp vinp gp p1 pda vdda 0 bootstrap
-Xbootn vinn gn p1 pda vdda 0 bootstrap
+Xbootp vinp gp p1 pda php vdda 0 bootstrap
+Xbootn vinn gn p1 pda phn vdda 0 bootstrap
 
 Xarray vinp vinn vrefp vrefn vcm vcmi sump sumn outp outn
-+ gp gn p1e p1eb p2 p2b rs rsb sp spb sn snb sz szb pda
++ gp gn p1e p1eb p2 p2b rs rsb sp spb sn snb sz szb php phn
 + tr0 tr1 tr2 tr3 tr4 tr0b tr1b tr2b tr3b tr4b vdda 0 caparray
 
 * the outputs held at VCM stand in for the amplifier in phi2
 ROUTP outp vcm 1k
 ROUTN outn vcm 1k
 
+* Each sample is read where the driven phi1e crosses half the supply. The
+* summing-node switches freeze the charge a little later (about 0.5 ns, by
+* the design review of the stage 1 plan, fourth round, Y7). That delay is
+* the same for every sample: the fit takes it into its b0 term as a linear
+* phase, which moves neither the record's THD nor the SNDR of the sndr
+* bench, so the deck leaves it in.
 .save v(vind) v(p1e) v(xarray.bsp) v(xarray.bsn)
 .tran 0.1n {(conversions + 1) * 20 * tclk}
 

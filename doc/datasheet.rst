@@ -357,26 +357,29 @@ schematic", because the stage is not extracted whole).
 Each input switch is a single lvt nfet (w = 10 um, l = 0.15 um), one for Cs
 and one for Cf on each side, and one bootstrap circuit a side drives the
 gates of both. In the hold phase the bootstrap charges its 1.2 pF boost
-capacitor to VDDA and holds the switch gates at VSSA through a cascode in an
-isolated p-well. When phi1 rises, the capacitor's bottom plate is switched
-to the input and its top plate to the gates, so the gates sit about VDDA
-above the input for the whole phase and the on-resistance no longer follows
-the signal. In the stress bench of the stage1 run at ff_cold (1.89 V, schematic) the
-gates settle at 2.86 V on a 1.15 V input and at 2.28 V on 0.55 V, 1.71 V
-and 1.73 V above the input, so charge sharing with the gate load takes
-8.5 to 9.5 % of the gate drive. That puts the gate load, the two switches
-with the bootstrap's own input device and wiring, at about 0.11 pF, a tenth
-of the boost capacitor.
-The bottom plate of the capacitor is released from VSSA only after the
-gates have risen, through a slow inverter, so that it is not pulled below
-VSSA at the start of the phase (design notes, 14.2 and 14.3).
+capacitor to VDDA with the bottom plate on VSSA, and holds the switch gates
+at VSSA through a cascode in an isolated p-well. As phi1 rises, the pass
+pfet joins the top plate to the gates while the hold pull-down still holds
+them, the gates rise with the bottom plate still on VSSA, the bottom plate
+is released, and a transmission gate driven from VDDA lifts it to the
+input. The gates then sit 0.93 VDDA - 0.026 VIN above the input in steady
+conversion (0.928 to 0.945 VDDA over the corners, design notes, 16.9), so
+the on-resistance no longer follows the signal, and charge sharing with
+the gate load of about 85 fF takes about 7 % of the drive. As phi1 falls
+the order reverses: the transmission gate opens, the bottom plate returns
+to VSSA, and the pull-down takes the gates while the pass pfet still holds
+them. A cross-coupled NOR pair keeps the transmission gate and the bottom
+plate's pull-down from conducting together, so no input pin ever has a
+path to a rail, and the switch gates are driven at every instant.
 
 Sampling stays bottom-plate. The summing-node switches open at the fall of
 phi1e, one slot before the input switches open at the fall of phi1, so the
 charge of the input switches does not enter the sampled value. In
 power-down the bootstrap holds the switch gates at VSSA and keeps its
 capacitor charged, and the switches XNHSP, XNHFP, XNHSN and XNHFN hold the
-Cs and Cf bottom plates at VCM. Each trim plate is then held through its
+Cs and Cf bottom plates at VCM. Their gates come from the bootstrap, which
+raises them only once the switch gates have fallen, so EN falling in track
+never ties an input to VCM. Each trim plate is then held through its
 bit switch to a Cs plate or to VCM, and the fixed trim units sit on the Cf
 plates.
 
@@ -542,6 +545,7 @@ specified 40 ns into phi2. The controller's own timing is in section 10.
 
 EN low clears the controller at once, without a clock, and powers the analog
 down: the bias gates go to their rails, the ladder's switch opens, the
+comparators' outputs are cleared, the
 input switch gates are held low with the Cs and Cf bottom plates at VCM,
 the summing nodes and the outputs are held, and READY and DVALID fall. CLK may
 stop at any time after EN falls. EN high is synchronised in two CLK edges and
@@ -595,6 +599,25 @@ clears at once and restarts cleanly each time.
 
 The power-down current is largest at ff_cold, where 0.32 uA of the 0.33 uA
 is drawn from VDDA (pdcurrent, stage1 run).
+
+5.1 Supply sequencing
+---------------------
+
+The stage must be in power-down before a supply falls. EN falls at least
+100 ns before VDDA or VDDD starts to fall, VDDA and VDDD rise and fall
+together, and the references (VREFP, VREFN, VCM) and the inputs are driven
+only while VDDA is up. A reference or an input on a dead VDDA
+forward-biases the drains of the pfets on it into their wells. In
+power-down the bootstrap holds the switch gates at VSSA and keeps its
+capacitors charged to VDDA, and they discharge with VDDA as it falls. The
+stress bench runs this sequence at every corner, after an EN fall in the
+middle of phi1.
+
+If VDDA is lost while the stage converts, nothing discharges the switch
+gates and the boost capacitors' top plates, which stay near 2.7 V: a run at
+ff_cold with VDDA falling in 10 ns during phi1 read 2.72 V across the
+refill and hold devices of the bootstrap, and a 1.25 V input drew 3.6 mA
+(design notes, 16.7). The rule above keeps the stage out of that case.
 
 6. Trim
 =======

@@ -826,3 +826,139 @@ README's table.
    in one run of two, and the aim stays in signoff/pending. The further
    cuts that were tried moved figures (the sine deck's step, 15.3; the
    offset deck's step, 15.2; the tracking deck, 15.3) and were not kept.
+
+16. Bootstrap repairs
+---------------------
+
+The runs below are `signoff sim signoff/stage1.toml stress` on the
+schematic bootstrap and array of this step, OTA and CMFB extracted, with
+the stress deck that starts in power-down and wakes (benches/stress.sp).
+"The landed bootstrap" is that of commit ec8aa19 run on the same deck and
+the same figures (tools/stress.py).
+
+16.1 Crowbar from the input pins at both phi1 edges
+   The landed bootstrap tied VIN to BOT through MIN, whose gate is G, while
+   MBD still held BOT at VSSA: as phi1 rose, BOT was held until G had
+   risen, and as phi1 fell, MBD took BOT back while G was still falling. In
+   a conversion after one at VCM, where the plates draw almost nothing, each
+   pin drew 0.375 to 0.693 pC around the rise of track (tt, ss_hot,
+   ss_cold, ff_cold), and 0.068 to 0.154 pC around the fall of phi1, with up
+   to 1.95 mA at ff_cold. MIN is gone. BOT now reaches VIN through a gate
+   MTN/MTP driven from VDDA, and the cross-coupled NOR pair HD and T lets
+   neither it nor MBD conduct until the other is off; the input pins have
+   no path to a rail. The same figures read 0.053 to 0.061 pC and 0.028 to
+   0.037 pC. What remains at the rise is the charge that lifts BOT with the
+   capacitor to the input; at the fall, the channel charge of the input
+   switches.
+
+16.2 Boost charge drawn from the pin at the end of track
+   The first cut of the repair ended track as before, pulling G down while
+   BOT still rode on VIN. The pull-down drew G's charge out of TOP through
+   MPS, and BOT, tied to the pin, made it up from the input: 0.25 to
+   0.35 pC at the fall at ff_cold. The end of track now opens MTN/MTP
+   first, returns BOT to VSSA with G still up, and only then lets the
+   pull-down take G (HL waits for HD), so that charge comes from VSSA.
+
+16.3 G behind a falling BOT
+   With BOT returned to VSSA by the full 8 um of MBD, G and TOP followed
+   through the capacitor but G lagged behind MPS, and MK2 saw 2.03 V from
+   gate to source at ff_cold. The pfets of HD's NOR are now 0.42 um, so
+   MBD turns on over about half a nanosecond and G keeps up.
+
+16.4 Kicks on the edge logic
+   The new gates brought nodes that the fast edges of TR, HB and TB push
+   beyond the rails, and at 1.89 V only 90 mV separate a rail from the
+   1.98 V rule. The worst device read 2.11 V at ff_cold on the first cut
+   (HLM and HL kicked up as TR rose). Putting TR's pfet next to the output
+   of HL's NOR left the internal node of T's NOR floating at 2.008 V once
+   both pfets were off, so each stack now has at VDDA the pfet whose gate
+   turns off first. HL carries 10 fF, TD 5 fF and HN 20 fF of MOS
+   capacitance, XPL1 is 0.42 um, and MLO is half as wide so that G falls
+   in about 1 ns. The worst device read 2.114 V at ff_cold on the first
+   cut, then, in three attempts at the aim of 1.92 V: 2.008 V with the cap
+   on HL; 1.964 V with the stacks reordered, XPL1 narrowed and the cap on
+   TD; 1.950 V with HN's cap doubled, MLO halved and MBD doubled (ss_hot at
+   1.89 V: 2.111, 2.009, 1.964, 1.950 V). Each time the worst pair was a
+   gate-drain or drain-source pair of the edge logic (XPL2, XPT2, XND1,
+   XPD2) or MTP's gate against a BOT kicked below VSSA. The aim is not met
+   and stays in signoff/pending.
+
+16.5 Bottom plate below VSSA as the supplies go down
+   When VDDA falls, the hold pull-down loses its gate drive and the falling
+   gate of MCS pulls G below VSSA through its gate capacitance, to -0.14
+   to -0.2 V. MCH, whose gate is G, then keeps draining TOP into the dead
+   VDDA after MBD has lost its own gate drive, and BOT follows TOP down
+   through the capacitor: -0.158 V at tt and -0.17 V at ss_hot at the end
+   of the run, with MBD a regular 8 um nfet. An hvt MCH alone gave
+   -0.153 V at tt, an lvt MBD -0.113 to -0.12 V, and an lvt MBD of 16 um,
+   kept, -0.083 V at tt and -0.114 V at ss_hot, the worst corner.
+
+16.6 EN falling in track
+   EN low raises PDA at once, and the array's plate holds, gated by PDA,
+   tied the plates to VCM while G was still up: VINN, at 0.45 V, took
+   -0.164 pC from VCM around the edge at ff_cold. The holds now take PH =
+   PDA and HD from the bootstrap, which rises only once G has fallen and
+   BOT is back on VSSA, and the same pin draws +0.125 pC, which is the
+   summing nodes following VCMI down as the switches let go. tools/stress.py
+   prints this edge and does not judge it as a fall of phi1.
+
+16.7 VDDA lost with EN high
+   A variant of the stress deck (VDDA from 1.89 V to 0 in 10 ns in the
+   fourth phi1 at ff_cold, EN, CLK, VDDD and the +0.8 V input kept) leaves
+   G and TOP at 2.71 V with nothing to discharge them: MCH reads 2.72 V
+   from gate to source and MCS from gate to drain, the NAND of P1 2.10 V,
+   and VINP draws 3.6 mA through the n-wells of its pfets on the dead VDDA.
+   A discharge of G alone would not help, since MCH sits between TOP and
+   VDDA and TOP would keep its charge, so none is added. The datasheet's
+   sequencing rule keeps the stage out of this case (EN low at least
+   100 ns before either supply falls, inputs and references only while
+   VDDA is up).
+
+16.8 Split supplies
+   The stress bench was run once at ff_cold with VDDA and VDDD apart
+   (`signoff sim signoff/stage1.toml stress --corner ff_cold --at vdd=1.89
+   --at vddd=1.71`, and the reverse), and the power-down current bench at
+   ff and 85 C the same way. With VDDD at 1.89 V and VDDA at 1.71 V the
+   power-down current read 48.3 uA (86.6 uA with the landed bootstrap),
+   far over the specification's 2 uA. In power-down the StrongARM sits in
+   reset, so both inputs of its output SR latch are low and the latch has
+   no set state. From the operating point the high comparator's latch sat
+   at its middle point, Q and QB at 0.775 V, which the bench's 50 ns steps
+   held through the run: the latch drew 32 uA from VDDA, and CMPH half
+   turned on the controller's NAND that reads it, 16 uA from VDDD. With
+   equal supplies the same point costs far less. Each comparator now
+   clears Q through an nfet driven by PD, with a dummy on QB. The table
+   gives the figures with that change.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - VDDA, VDDD (V)
+        - Worst device (V)
+        - Power-down current (uA)
+      * - 1.89, 1.89
+        - 1.950
+        - 0.557
+      * - 1.89, 1.71
+        - 1.949
+        - 1.286
+      * - 1.71, 1.89
+        - 1.937
+        - 0.340
+
+   The equal-supply figure rose from 0.331 to 0.557 uA with the repaired
+   bootstrap (not split further by device), within the plan's 0.6 uA of
+   analog leakage. The two devices added to each comparator take mismatch
+   draws, so the low comparator's 30 offset samples are new draws: mean
+   -/+ 3 sigma -31.9 and +29.5 mV against -38.1 and +41.9 mV before
+   (`signoff sim` of the offset bench at tt); the high comparator, drawn
+   first, reads as before.
+
+16.9 Initial charge of a stage that starts awake
+   benches/awake.sp started each boost capacitor at VDDA above the input,
+   which over-boosted the first conversion of every deck that starts awake.
+   In steady conversion the woken stress run reads G - VIN = 0.934 VDDA -
+   0.026 VIN at tt (0.928 to 0.945 VDDA and 0.023 to 0.029 over the
+   corners), and its first conversion after power-down reads the same
+   within 2 mV, since power-down leaves the capacitor charged as a hold
+   phase does. awake.sp now starts G and TOP at that level.

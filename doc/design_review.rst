@@ -337,10 +337,10 @@ Fourth round
 
 A fourth review read the bootstrapped front end and the CI run that landed
 it, ran that run again in a fresh clone pinned to 2 cores, and read the
-repair plan. The rows below are those of the run-time step. The bootstrap's
-rows (Y1 to Y3, Y6, Y7, Z1, Z2 and Z5 to Z7) and those of the sine against
-the reference at the pins (Y4 and Z3) come with the steps that build their
-fixes and are not listed here yet.
+repair plan. The rows below are those of the run-time step and of the
+bootstrap's repair. Those of the sine against the reference at the pins
+(Y4 and Z3) come with the step that judges the trim and the sine against
+the pins, which builds their fixes, and are not listed here yet.
 
 .. list-table::
    :header-rows: 1
@@ -394,4 +394,110 @@ fixes and are not listed here yet.
      - The control run of the design notes, section 15.5, where every
        figure moved by under a tenth of its margin; the CPU time of the CI
        runs of this step, 8,601 to 12,341 s (design notes, section 15.9).
-
+   * - Y1
+     - The bootstrap tied VIN to BOT through a device driven by G while
+       MBD still held BOT at VSSA, at both edges of phi1: a crowbar of
+       about 2 mA for about 1 ns from the input pins.
+     - serious
+     - The device driven by G is gone. BOT reaches VIN through a gate
+       driven from VDDA, and a cross-coupled NOR pair lets neither it nor
+       MBD conduct before the other is off; track ends by opening it,
+       returning BOT to VSSA and only then pulling G down (design notes,
+       16.1 and 16.2).
+     - input_crowbar_rise and input_crowbar_fall at every corner: the
+       charge a pin draws around the rise of track after a conversion at
+       VCM, at most 0.15 pC, and around each fall of phi1, at most
+       0.05 pC. The landed bootstrap on the same deck reads 0.375 to
+       0.693 pC and 0.068 to 0.154 pC over the four corners, the repaired
+       one 0.053 to 0.061 and 0.028 to 0.037 pC (`signoff sim` of the
+       stress bench, design notes, 16.1).
+   * - Y2
+     - With VDDA lost during phi1, G and TOP stay near 2.8 V with nothing
+       to discharge them; no bench lowered a supply and the datasheet gave
+       no sequencing rule.
+     - serious
+     - The datasheet's sequencing rule: EN low at least 100 ns before
+       either supply falls, VDDA and VDDD together, inputs and references
+       only while VDDA is up. The stress bench runs that sequence. A
+       discharge of G alone would leave TOP charged across MCH, so none is
+       added.
+     - bootstrap_stress over the stress bench's shutdown at every corner;
+       the uncontrolled loss, a variant of the deck at ff_cold, reads
+       2.72 V across MCH and MCS and 3.6 mA into VINP (design notes, 16.7).
+   * - Y3
+     - The stress row ran at ff_cold alone on a first conversion that
+       awake.sp over-boosted; MCS is worst slow and hot at 1.89 V; the
+       margin at ff_cold came from PG's fall kicking G while nothing drove
+       it.
+     - serious
+     - The stress bench starts in power-down and wakes, swings the inputs
+       over +/-0.8 V and runs at every corner. The hold pull-down lets go
+       of G only once PG has fallen (HL), and takes it at the end while
+       MPS still holds it. awake.sp starts at the charge-shared level.
+     - bootstrap_stress at every corner from a wake, 1.767 to 1.950 V in
+       `signoff sim` of the stress bench; the 1.92 V aim is missed by the
+       edge logic's kicks and stays in signoff/pending (design notes,
+       16.4).
+   * - Y6
+     - P1 and PDA come at VDDD level and drive pfets on VDDA; the benches
+       never split the supplies.
+     - minor
+     - The split supplies are run and recorded; the crossings keep them
+       when their configuration is built.
+     - The stress and power-down current benches at ff_cold with VDDA and
+       VDDD at 1.89 and 1.71 V and the reverse (design notes, 16.8).
+   * - Y7
+     - benches/track.sp reads the bottom plates where phi1e crosses half
+       the supply, not where the summing-node switch freezes the charge;
+       the comments of bootstrap.sp, awake.sp and drivers.sp claimed what
+       the runs do not show.
+     - minor
+     - track.sp says what it leaves out: a delay common to every sample,
+       which the fit takes into its b0 term and which moves neither the
+       THD nor the SNDR. The comments of bootstrap.sp (no voltage claim,
+       the boost level), awake.sp (the charge-shared level and its run)
+       and drivers.sp (about 20 fF on P1) follow the runs.
+     - Reading.
+   * - Z1
+     - Releasing BOT before G has drawn its charge lets BOT dip below
+       VSSA, the failure of design note 14.2.
+     - serious
+     - BOT is held on VSSA until G has risen and reaches VIN only through
+       the gate driven from VDDA, which draws nothing on the boost
+       capacitor. An lvt MBD of 16 um holds BOT as the supplies fall
+       (design notes, 16.5).
+     - bootstrap_bottom_plate at every corner, at least -0.2 V: -0.114 to
+       -0.037 V in `signoff sim` of the stress bench, worst at ss_hot at
+       the end of the shutdown.
+   * - Z2
+     - A crowbar figure taken at the fall alone passes a crowbar left at
+       the rise, where the plates' normal charge hides it.
+     - serious
+     - Both edges are judged, the rise in a conversion that follows one at
+       VCM.
+     - input_crowbar_rise and input_crowbar_fall at every corner (Y1).
+   * - Z5
+     - No corner joins heat with 1.89 V.
+     - serious
+     - A stress row at ss_hot with VDDA and VDDD at 1.89 V.
+     - bootstrap_stress_high_supply: 1.950 V in `signoff sim` of the
+       stress bench; the planted fault of the hold cascode's body is
+       caught there.
+   * - Z6
+     - VREFP on a dead VDDA forward-biases the reference pfets; the stress
+       case ramped VDDA alone; a rule counted in conversions fails with
+       CLK stopped; EN falling during phi1 closed the plate holds with G
+       still high.
+     - minor
+     - The rule in ns with inputs and references only while VDDA is up,
+       run by the stress bench; the plate holds take PH from the
+       bootstrap, which rises only once G has fallen (design notes, 16.6).
+     - The stress bench's shutdown and its EN fall in the fifth phi1.
+   * - Z7
+     - The hand-set charge of benches/awake.sp drifts once the array is
+       extracted.
+     - minor
+     - awake.sp sets the charge-shared level read off the woken stress
+       run and says so; the drawn step checks it against a woken run.
+     - The first conversion of the woken stress run against its steady
+       ones: the same within 2 mV (design notes, 16.9).

@@ -1,14 +1,21 @@
 * ---------------------------------------------------------------------------
 * bootstrap.sp  gate bootstrap of the input switches, one side
 * ---------------------------------------------------------------------------
-* Every device sees at most VDDA between gate, source and drain and across
-* its source and drain junctions. The pfets that touch TOP have their wells
-* on TOP, so those n-wells reach about 2.9 V against the substrate. The
-* cascode MCS that pulls G down sits in an isolated p-well on its own
-* source, inside a deep n-well on VDDA; the netlist holds no diodes of
-* these wells.
+* G rides the boost capacitor about 0.93 VDDA above VIN in track and sits at
+* VSSA in hold. The pfets that touch TOP have their wells on TOP, so those
+* n-wells reach about 3 V against the substrate. The cascode MCS that pulls
+* G down sits in an isolated p-well on its own source, inside a deep n-well
+* on VDDA; the netlist holds no diodes of these wells.
+*
+* At the start of track the pass device MPS takes G while the hold
+* pull-down still holds it, and G rises with BOT held at VSSA. BOT is then
+* released and MTN/MTP tie it to VIN. At the end MTN/MTP open first and BOT
+* returns to VSSA, so G and TOP fall by VIN. Only then does the pull-down
+* take G, while MPS still holds it, so G's charge comes from VSSA and not
+* from VIN. No device that G drives joins VIN to BOT, so VIN has no path to
+* a rail.
 
-.subckt bootstrap VIN G P1 PDA VDDA VSSA
+.subckt bootstrap VIN G P1 PDA PH VDDA VSSA
 
 * ===========================================================================
 * Track = P1 and not power-down, on VDDA
@@ -23,41 +30,77 @@ XNTR TR  HB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd
 XPTR TR  HB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 
 * ===========================================================================
+* Order of the edges
+* ===========================================================================
+* HN: BOT stays on VSSA until G has risen
+XNH1 HN  HB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPH1 HN  HB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow rise
+XCHN VSSA HN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 fF, sets the delay and holds the kick from HB under 40 mV
+
+* HD = NOR(HN, TD) holds BOT on VSSA, T = NOR(HD, HB) ties it to VIN. TD
+* is T after TB, so HD rises only once both halves of MTN/MTP are off, and
+* T rises only once HD has fallen: the two paths never overlap.
+XND1 HD  HN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XND2 HD  TD  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPD1 HDM HN  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak: BOT falls slowly enough for G to follow
+XPD2 HD  TD  HDM  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak: BOT falls slowly enough for G to follow
+XNT1 T   HD  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNT2 T   HB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT1 TM  HB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, doubled; the first to switch off sits at VDDA, so TM never floats above it
+XPT2 T   HD  TM   VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, doubled
+XNTB TB  T   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPTB TB  T   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNTD TD  TB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPTD TD  TB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
+XCTD VSSA TD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 fF, holds TD within the rails as TB swings
+XNDB HDB HD  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds HDB against the kick from HL
+XPDB HDB HD  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PH = NOR(PDB, HDB) closes the array's power-down plate holds only once G
+* has fallen, so EN falling in track never ties VIN to VCM
+XNP1 PH  PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNP2 PH  HDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPP1 PHM PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XPP2 PH  HDB PHM  VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+
+* HL = NOR(TR, HDB) drives the hold pull-down: at the start it lets go of G
+* only once PG has fallen, at the end it takes G once BOT is on VSSA
+XNL1 HL  TR  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow fall
+XNL2 HL  HDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPL1 HLM TR  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series pair, small for its kick on HLM
+XPL2 HL  HDB HLM  VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XCHL VSSA HL VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF, holds HL and HLM within the rails as TR swings
+
+* ===========================================================================
 * Boost capacitor and its charge path
 * ===========================================================================
 * 1.2 pF, ten times the gate load of G
 XCB1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 XCB2 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 XMCH TOP G   VDDA TOP  sky130_fd_pr__pfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ refills TOP in hold, off once G rides TOP
-XMBD BOT HD  VSSA VSSA sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ empties BOT from VIN within the gap
-
-* BOT is released only once G has risen, and PG is discharged to VSSA, not
-* into BOT. With BOT floating while G draws its charge from TOP and PG dumps
-* its own, BOT dipped 0.27 V below VSSA and MK1 saw 2.17 V.
-XNH1 HN  HB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPH1 HN  HB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow rise delays the release
-XCHN VSSA HN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF, also damps the kick from HB
-XNH2 HD  HN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPH2 HD  HN  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBD BOT HD  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ empties BOT before G is pulled down, holds it while G draws on TOP; lvt and wide, so it holds BOT longest as VDDA goes down
 
 * ===========================================================================
 * Track: TOP onto G, VIN onto BOT
 * ===========================================================================
 XMPS G   PG  TOP  TOP  sky130_fd_pr__pfet_01v8 w=10 l=0.25 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ lifts 120 fF of gate in 1 ns; 0.25 um for its leakage from TOP to G in power-down
-XMIN VIN G   BOT  VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bootstrapped like the switches
-XMK1 PG  TR  KP   VSSA sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts MPS while G is still low
+XMK1 PG  TR  KP   VSSA sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts MPS
 XMKD KP  HD  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only until BOT is released
-XMK2 PG  G   BOT  VSSA sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds PG on BOT near the top of the range
+XMK2 PG  G   BOT  VSSA sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds PG on BOT once G is up
 XMOF PG  G   TOP  TOP  sky130_fd_pr__pfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns MPS off once G has fallen
+
+* BOT onto VIN, gated from VDDA and never from G
+XMTN VIN T   BOT  VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ low half of the input range
+XMTP VIN TB  BOT  VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ high half
 
 * ===========================================================================
 * Hold: G to VSSA through a cascode
 * ===========================================================================
-* MCS body is its own source in an isolated p-well. MLO is four times
+* MCS body is its own source in an isolated p-well. MLO is eight times
 * weaker, so KS stays near VDDA - Vt while G falls and MCS never sees more
 * than about VDDA across drain and source.
 XMCS G   VDDA KS   KS   sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLO KS  HB   VSSA VSSA sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLO KS  HL   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ G falls in about 1 ns, so the charge it draws from TOP moves BOT little
 
 * ===========================================================================
 * Estimated wire loads
@@ -71,7 +114,13 @@ CWKS  KS  VSSA 5f
 CWHB  HB  VSSA 2f
 CWTR  TR  VSSA 2f
 CWHN  HN  VSSA 1f
+CWHDB HDB VSSA 1f
+CWPH  PH  VSSA 5f
 CWHD  HD  VSSA 2f
+CWT   T   VSSA 2f
+CWTB  TB  VSSA 2f
+CWTD  TD  VSSA 1f
+CWHL  HL  VSSA 1f
 CWKP  KP  VSSA 1f
 
 .ends bootstrap

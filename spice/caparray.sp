@@ -8,7 +8,7 @@
 * gives the design ratio, code 0 -1.6 % and code 31 +1.5 %.
 
 .subckt caparray VINP VINN VREFP VREFN VCM VCMI SUMP SUMN OUTP OUTN
-+ GP GN P1E P1EB P2 P2B RS RSB SP SPB SN SNB SZ SZB PDA
++ GP GN P1E P1EB P2 P2B RS RSB SP SPB SN SNB SZ SZB PHP PHN
 + TR0 TR1 TR2 TR3 TR4 TR0B TR1B TR2B TR3B TR4B VDDA VSSA
 
 * ===========================================================================
@@ -30,8 +30,8 @@ XCFP4 SUMP BFP sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 XNIP1 VINP GP  BSP  VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNIP2 VINP GP  BFP  VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * power-down hold: the input switches are open, so the plates go to VCM
-XNHSP BSP PDA VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNHFP BFP PDA VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNHSP BSP PHP VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNHFP BFP PHP VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * references, Ron with 0.5 pF well above 10x the loop crossover
 XNRP1 VREFP SP  BSP VSSA sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
 XPRP1 VREFP SPB BSP VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -144,8 +144,8 @@ XCFN4 SUMN BFN sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 * Side N: bottom-plate switches
 XNIN1 VINN GN  BSN  VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNIN2 VINN GN  BFN  VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XNHSN BSN PDA VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNHFN BFN PDA VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNHSN BSN PHN VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNHFN BFN PHN VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * references cross over: D = +1 puts VREFN on side N
 XNRN1 VREFP SN  BSN VSSA sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
 XPRN1 VREFP SNB BSN VDDA sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58

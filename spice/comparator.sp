@@ -2,7 +2,7 @@
 * comparator.sp  StrongARM comparator with threshold pair and SR latch
 * ---------------------------------------------------------------------------
 
-.subckt comparator INP INN REFP REFN CLK Q QB VDDA VSSA
+.subckt comparator INP INN REFP REFN CLK PD Q QB VDDA VSSA
 
 * ---------------------------------------------------------------------------
 * Input and threshold pairs
@@ -58,6 +58,12 @@ XM21 QBP SET VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.2  nf=1 ad=0.58 as=0.58 p
 XM22 QB  Q   QBP  VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.2  nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of XM18
 XM23 QB  SET VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of XM19
 XM24 QB  Q   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of XM20
+
+* Power-down holds the StrongARM in reset, so the latch alone would keep
+* either state or, from an operating point, sit between the rails and half
+* turn on the logic that reads Q. PD clears it.
+XM25 Q   PD   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outdrives the series pfets XM17 and XM18
+XM26 QB  VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, equal load on QB
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

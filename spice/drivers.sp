@@ -79,7 +79,7 @@ CW4 LAT VSSD 5f
 +               TR0 TR1 TR2 TR3 TR4 TR0B TR1B TR2B TR3B TR4B VDDD VSSD
 
 * phases
-XPHI1  PHI1  P1  P1B  VDDD VSSD driver_pair wn=6 wi=1.5 wt=1.125 $ 200 fF each side
+XPHI1  PHI1  P1  P1B  VDDD VSSD driver_pair wn=6 wi=1.5 wt=1.125 $ sized for 200 fF each side; the bootstraps' NAND inputs and the CMFB switches load it with about 20 fF
 XPHI1E PHI1E P1E P1EB VDDD VSSD driver_pair wn=2 wi=0.5 wt=0.42 $ 60 fF each side
 XPHI2  PHI2  P2  P2B  VDDD VSSD driver_pair wn=3 wi=0.75 wt=0.5625 $ 100 fF each side
 XRESET RESET RS  RSB  VDDD VSSD driver_pair wn=5 wi=1.25 wt=0.9375 $ 150 fF on RSB, two 24 um pfets and wire

@@ -16,6 +16,6 @@ Xmdac VINP VINN VREFP VREFN VCM VCMI OUTP OUTN VBP VBC VBPC VBNC
 + P1 P1B P1E P1EB P2 P2B RS RSB SP SPB SN SNB SZ SZB PR PRB PDA PDAB
 + TR0 TR1 TR2 TR3 TR4 TR0B TR1B TR2B TR3B TR4B VDDA VSSA mdac
 
-Xsubadc VINP VINN VREFP VREFN LAT PDAB CMPH CMPL VDDA VSSA subadc
+Xsubadc VINP VINN VREFP VREFN LAT PDA PDAB CMPH CMPL VDDA VSSA subadc
 
 .ends stage1_core

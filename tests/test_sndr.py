@@ -213,7 +213,7 @@ def test_sampling_deck_holds_the_array_in_phi1_with_the_top_plates_open(code):
     for name, nets in found.items():
         assert len(nets) == len(ports), name
         pins = dict(zip(ports, nets))
-        assert (pins["GP"], pins["GN"], pins["PDA"]) == ("gate", "gate", "off")
+        assert (pins["GP"], pins["GN"], pins["PHP"], pins["PHN"]) == ("gate", "gate", "off", "off")
         assert (pins["P1E"], pins["P1EB"], pins["P2"], pins["P2B"]) == ("off", "on", "off", "on")
         assert [pins[f"SP{tail}"] for tail in ("", "B")] == ["off", "on"]
         assert [pins[f"SN{tail}"] for tail in ("", "B")] == ["off", "on"]

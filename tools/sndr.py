@@ -118,7 +118,7 @@ RNODEP node_source node_inp 50
 RNODEN node_source node_inn 50
 INODE  0 node_sump dc 0 ac 1
 Xnode  node_inp node_inn vrefp vrefn vcm vcmi node_sump node_sumn node_outp node_outn
-+ gate gate off on off on on off off on off on off on off
++ gate gate off on off on on off off on off on off on off off
 + {trim_gates(code)} vdda 0 caparray
 
 * input driven
@@ -127,7 +127,7 @@ RINP   input_source input_inp 50
 VCOMMON input_common 0 0.85
 RINN   input_common input_inn 50
 Xinput input_inp input_inn vrefp vrefn vcm vcmi input_sump input_sumn input_outp input_outn
-+ gate gate off on off on on off off on off on off on off
++ gate gate off on off on on off off on off on off on off off
 + {trim_gates(code)} vdda 0 caparray
 
 * Each floating node gets 1 Tohm to VCMI for the operating point, open at
