@@ -10,7 +10,8 @@ stress: the bootstrap from a wake to a supply shutdown
 * with its plates at the input. The steps fall in phi2. EN falls 20 ns into
 * the fifth phi1, at +0.8 V, and the shutdown follows the datasheet's rule:
 * the inputs and references fall 60 ns after EN, then VDDA and VDDD together
-* 100 ns after EN. The controller's output bridges keep their fixed logic
+* 100 ns after EN, and the run goes on for 1 us, while the boost capacitors'
+* charge leaks away. The controller's output bridges keep their fixed logic
 * level as VDDD falls.
 .include ../spice/leaves.sp
 .include ../spice/parents.sp
@@ -26,7 +27,7 @@ stress: the bootstrap from a wake to a supply shutdown
 .param t0      = {t_wake + 1.5 * tclk}
 .param t_sleep = {t0 + 420n}
 .param t_down  = {t_sleep + 100n}
-.param t_end   = {t_down + 70n}
+.param t_end   = {t_down + 1050n}
 .param drive_end = {t_sleep + 60n}
 
 VDDA  vdda  0 pwl(0 {vdd}  {t_down} {vdd}  {t_down + 50n} 0)
@@ -50,12 +51,12 @@ X1 vinp vinn vrefp vrefn vcm outp outn clk rst_n en
 + x1.xcore.xmdac.xarray.bsn x1.xcore.xmdac.xarray.bfn
 + x1.xcore.xmdac.xbootp.top x1.xcore.xmdac.xbootp.bot x1.xcore.xmdac.xbootp.pg x1.xcore.xmdac.xbootp.ks x1.xcore.xmdac.xbootp.hb
 + x1.xcore.xmdac.xbootp.tr x1.xcore.xmdac.xbootp.pdb x1.xcore.xmdac.xbootp.na x1.xcore.xmdac.xbootp.hn x1.xcore.xmdac.xbootp.hd
-+ x1.xcore.xmdac.xbootp.hdm x1.xcore.xmdac.xbootp.hdb x1.xcore.xmdac.xbootp.t x1.xcore.xmdac.xbootp.tm x1.xcore.xmdac.xbootp.tb
-+ x1.xcore.xmdac.xbootp.td x1.xcore.xmdac.xbootp.hl x1.xcore.xmdac.xbootp.hlm x1.xcore.xmdac.xbootp.kp x1.xcore.xmdac.xbootp.phm
++ x1.xcore.xmdac.xbootp.hdb x1.xcore.xmdac.xbootp.t x1.xcore.xmdac.xbootp.tb
++ x1.xcore.xmdac.xbootp.hl x1.xcore.xmdac.xbootp.kp
 + x1.xcore.xmdac.xbootn.top x1.xcore.xmdac.xbootn.bot x1.xcore.xmdac.xbootn.pg x1.xcore.xmdac.xbootn.ks x1.xcore.xmdac.xbootn.hb
 + x1.xcore.xmdac.xbootn.tr x1.xcore.xmdac.xbootn.pdb x1.xcore.xmdac.xbootn.na x1.xcore.xmdac.xbootn.hn x1.xcore.xmdac.xbootn.hd
-+ x1.xcore.xmdac.xbootn.hdm x1.xcore.xmdac.xbootn.hdb x1.xcore.xmdac.xbootn.t x1.xcore.xmdac.xbootn.tm x1.xcore.xmdac.xbootn.tb
-+ x1.xcore.xmdac.xbootn.td x1.xcore.xmdac.xbootn.hl x1.xcore.xmdac.xbootn.hlm x1.xcore.xmdac.xbootn.kp x1.xcore.xmdac.xbootn.phm
++ x1.xcore.xmdac.xbootn.hdb x1.xcore.xmdac.xbootn.t x1.xcore.xmdac.xbootn.tb
++ x1.xcore.xmdac.xbootn.hl x1.xcore.xmdac.xbootn.kp
 .tran 0.05n {t_end} 0 0.5n
 
 .control
@@ -69,11 +70,11 @@ wrdata stress.txt vdda vddd vinp vinn inp_source inn_source x1.xcore.p1 x1.xcore
 + x1.xcore.xmdac.xarray.bsn x1.xcore.xmdac.xarray.bfn
 + x1.xcore.xmdac.xbootp.top x1.xcore.xmdac.xbootp.bot x1.xcore.xmdac.xbootp.pg x1.xcore.xmdac.xbootp.ks x1.xcore.xmdac.xbootp.hb
 + x1.xcore.xmdac.xbootp.tr x1.xcore.xmdac.xbootp.pdb x1.xcore.xmdac.xbootp.na x1.xcore.xmdac.xbootp.hn x1.xcore.xmdac.xbootp.hd
-+ x1.xcore.xmdac.xbootp.hdm x1.xcore.xmdac.xbootp.hdb x1.xcore.xmdac.xbootp.t x1.xcore.xmdac.xbootp.tm x1.xcore.xmdac.xbootp.tb
-+ x1.xcore.xmdac.xbootp.td x1.xcore.xmdac.xbootp.hl x1.xcore.xmdac.xbootp.hlm x1.xcore.xmdac.xbootp.kp x1.xcore.xmdac.xbootp.phm
++ x1.xcore.xmdac.xbootp.hdb x1.xcore.xmdac.xbootp.t x1.xcore.xmdac.xbootp.tb
++ x1.xcore.xmdac.xbootp.hl x1.xcore.xmdac.xbootp.kp
 + x1.xcore.xmdac.xbootn.top x1.xcore.xmdac.xbootn.bot x1.xcore.xmdac.xbootn.pg x1.xcore.xmdac.xbootn.ks x1.xcore.xmdac.xbootn.hb
 + x1.xcore.xmdac.xbootn.tr x1.xcore.xmdac.xbootn.pdb x1.xcore.xmdac.xbootn.na x1.xcore.xmdac.xbootn.hn x1.xcore.xmdac.xbootn.hd
-+ x1.xcore.xmdac.xbootn.hdm x1.xcore.xmdac.xbootn.hdb x1.xcore.xmdac.xbootn.t x1.xcore.xmdac.xbootn.tm x1.xcore.xmdac.xbootn.tb
-+ x1.xcore.xmdac.xbootn.td x1.xcore.xmdac.xbootn.hl x1.xcore.xmdac.xbootn.hlm x1.xcore.xmdac.xbootn.kp x1.xcore.xmdac.xbootn.phm
++ x1.xcore.xmdac.xbootn.hdb x1.xcore.xmdac.xbootn.t x1.xcore.xmdac.xbootn.tb
++ x1.xcore.xmdac.xbootn.hl x1.xcore.xmdac.xbootn.kp
 .endc
 .end

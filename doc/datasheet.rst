@@ -368,8 +368,8 @@ the on-resistance no longer follows the signal, and charge sharing with
 the gate load of about 85 fF takes about 7 % of the drive. As phi1 falls
 the order reverses: the transmission gate opens, the bottom plate returns
 to VSSA, and the pull-down takes the gates while the pass pfet still holds
-them. A cross-coupled NOR pair keeps the transmission gate and the bottom
-plate's pull-down from conducting together, so no input pin ever has a
+them. The signal that ties the bottom plate to the input and the one that
+holds it on VSSA each wait for the other to fall, so no input pin ever has a
 path to a rail, and the switch gates are driven at every instant.
 
 Sampling stays bottom-plate. The summing-node switches open at the fall of

@@ -833,8 +833,9 @@ README's table.
 The runs below are `signoff sim signoff/stage1.toml stress` on the
 schematic bootstrap and array of this step, OTA and CMFB extracted, with
 the stress deck that starts in power-down and wakes (benches/stress.sp).
-"The landed bootstrap" is that of commit ec8aa19 run on the same deck and
-the same figures (tools/stress.py).
+"The landed bootstrap" is that of commit ec8aa19, run on the first form of
+that deck (seven conversions, the same edges judged) with the same figures
+(tools/stress.py).
 
 16.1 Crowbar from the input pins at both phi1 edges
    The landed bootstrap tied VIN to BOT through MIN, whose gate is G, while
@@ -844,9 +845,10 @@ the same figures (tools/stress.py).
    pin drew 0.375 to 0.693 pC around the rise of track (tt, ss_hot,
    ss_cold, ff_cold), and 0.068 to 0.154 pC around the fall of phi1, with up
    to 1.95 mA at ff_cold. MIN is gone. BOT now reaches VIN through a gate
-   MTN/MTP driven from VDDA, and the cross-coupled NOR pair HD and T lets
-   neither it nor MBD conduct until the other is off; the input pins have
-   no path to a rail. The same figures read 0.053 to 0.061 pC and 0.028 to
+   MTN/MTP driven from VDDA. T, which closes it, rises only once HD has
+   fallen, and HD, which holds BOT on VSSA, rises only once TB has, so
+   neither conducts until the other is off and the input pins have no path
+   to a rail. The same figures read 0.053 to 0.061 pC and 0.028 to
    0.037 pC. What remains at the rise is the charge that lifts BOT with the
    capacitor to the input; at the fall, the channel charge of the input
    switches.
@@ -862,36 +864,42 @@ the same figures (tools/stress.py).
 16.3 G behind a falling BOT
    With BOT returned to VSSA by the full 8 um of MBD, G and TOP followed
    through the capacitor but G lagged behind MPS, and MK2 saw 2.03 V from
-   gate to source at ff_cold. The pfets of HD's NOR are now 0.42 um, so
+   gate to source at ff_cold. HD now rises through a pfet of 0.42 um, so
    MBD turns on over about half a nanosecond and G keeps up.
 
 16.4 Kicks on the edge logic
    The new gates brought nodes that the fast edges of TR, HB and TB push
    beyond the rails, and at 1.89 V only 90 mV separate a rail from the
-   1.98 V rule. The worst device read 2.11 V at ff_cold on the first cut
-   (HLM and HL kicked up as TR rose). Putting TR's pfet next to the output
-   of HL's NOR left the internal node of T's NOR floating at 2.008 V once
-   both pfets were off, so each stack now has at VDDA the pfet whose gate
-   turns off first. HL carries 10 fF, TD 5 fF and HN 20 fF of MOS
-   capacitance, XPL1 is 0.42 um, and MLO is half as wide so that G falls
-   in about 1 ns. The worst device read 2.114 V at ff_cold on the first
-   cut, then, in three attempts at the aim of 1.92 V: 2.008 V with the cap
-   on HL; 1.964 V with the stacks reordered, XPL1 narrowed and the cap on
-   TD; 1.950 V with HN's cap doubled, MLO halved and MBD doubled (ss_hot at
+   1.98 V rule. The worst device read 2.114 V at ff_cold on the first cut
+   (HLM and HL kicked up as TR rose), then, in three attempts at the
+   plan's aim of 1.92 V: 2.008 V with 10 fF on HL; 1.964 V with the pfet
+   stacks reordered (the internal node of T's NOR had floated at 2.008 V
+   once both pfets were off), XPL1 narrowed and 5 fF on TD; 1.950 V with
+   HN's capacitor doubled to 20 fF, MLO halved and MBD doubled (ss_hot at
    1.89 V: 2.111, 2.009, 1.964, 1.950 V). Each time the worst pair was a
-   gate-drain or drain-source pair of the edge logic (XPL2, XPT2, XND1,
-   XPD2) or MTP's gate against a BOT kicked below VSSA. The aim is not met
-   and stays in signoff/pending.
+   gate-drain or drain-source pair of the edge logic or MTP's gate
+   against a BOT kicked below VSSA. The gates were then rebuilt for 16.10,
+   and the first form without stacks read 2.22 V: HL, left undriven
+   between the fall of TR and the rise of HD, took the channel charge of
+   the long XNL and sat at -0.19 V. With a pull-down on each gate that
+   holds its output until the signal it waits for arrives, and 10 fF on
+   HL and on T, it reads 1.969 V at ff_cold and 1.966 V at ss_hot at
+   1.89 V (HN and HD at the first edge after power-down). The aim is not
+   met and stays in signoff/pending.
 
 16.5 Bottom plate below VSSA as the supplies go down
    When VDDA falls, the hold pull-down loses its gate drive and the falling
    gate of MCS pulls G below VSSA through its gate capacitance, to -0.14
    to -0.2 V. MCH, whose gate is G, then keeps draining TOP into the dead
    VDDA after MBD has lost its own gate drive, and BOT follows TOP down
-   through the capacitor: -0.158 V at tt and -0.17 V at ss_hot at the end
-   of the run, with MBD a regular 8 um nfet. An hvt MCH alone gave
-   -0.153 V at tt, an lvt MBD -0.113 to -0.12 V, and an lvt MBD of 16 um,
-   kept, -0.083 V at tt and -0.114 V at ss_hot, the worst corner.
+   through the capacitor. 70 ns after the supplies reached 0 it read
+   -0.158 V at tt and -0.17 V at ss_hot with MBD a regular 8 um nfet. An
+   hvt MCH alone gave -0.153 V at tt, an lvt MBD -0.113 to -0.12 V, and an
+   lvt MBD of 16 um, kept, -0.083 V at tt and -0.114 V at ss_hot, the worst
+   corner. BOT was still falling there, so the stress deck now runs 1 us
+   past the supplies' fall: at ss_hot BOT reads -0.123 V after 100 ns,
+   -0.139 V after 500 ns and -0.144 V after 1 us, still falling by about
+   1 mV every 100 ns as the capacitor's charge leaks away.
 
 16.6 EN falling in track
    EN low raises PDA at once, and the array's plate holds, gated by PDA,
@@ -962,3 +970,22 @@ the same figures (tools/stress.py).
    corners), and its first conversion after power-down reads the same
    within 2 mV, since power-down leaves the capacitor charged as a hold
    phase does. awake.sp now starts G and TOP at that level.
+
+16.10 Operating point of the edge logic
+   The first CI run of the repair used 2.2 times the CPU seconds of the
+   landed stage on the convert, trim and wake benches (a fresh clone of
+   f0631cb, stopped before its end). An operating point of the stage in
+   track failed plain Newton and gmin stepping and took 5,432 iterations
+   of source stepping, 13 s, against 35 iterations with the landed
+   bootstrap, and every deck pays it at least once, the trim deck at each
+   search step. The cause was the NOR gates of the edge logic: in track
+   both inputs of three of them are high, so the node inside each pfet
+   stack floats, and the cross-coupled pair of HD and T is a loop of
+   positive feedback. Initial guesses on the floating nodes alone brought
+   the point to 48 iterations. The gates now have no stacks. Each pulls up
+   through one pfet whose source is the signal it waits for (HD from TB,
+   T from HDB, HL and PH from HD) and pulls down through parallel nfets,
+   one of which holds the output until that signal arrives. The operating
+   point takes 45 iterations, 0.14 s, and the settle deck at tt 56 s of
+   CPU for its two runs against 64 s with the landed bootstrap and 98 s
+   with the NOR gates (`signoff sim`, with other runs beside them).

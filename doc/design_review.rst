@@ -400,10 +400,10 @@ the pins, which builds their fixes, and are not listed here yet.
        about 2 mA for about 1 ns from the input pins.
      - serious
      - The device driven by G is gone. BOT reaches VIN through a gate
-       driven from VDDA, and a cross-coupled NOR pair lets neither it nor
-       MBD conduct before the other is off; track ends by opening it,
-       returning BOT to VSSA and only then pulling G down (design notes,
-       16.1 and 16.2).
+       driven from VDDA, and the signals of that gate and of MBD each wait
+       for the other to fall. Track ends by opening the gate, returning
+       BOT to VSSA and only then pulling G down (design notes, 16.1 and
+       16.2).
      - input_crowbar_rise and input_crowbar_fall at every corner: the
        charge a pin draws around the rise of track after a conversion at
        VCM, at most 0.15 pC, and around each fall of phi1, at most

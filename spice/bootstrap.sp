@@ -32,44 +32,42 @@ XPTR TR  HB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd
 * ===========================================================================
 * Order of the edges
 * ===========================================================================
+* Each gate below pulls up through one pfet whose source is the signal it
+* must wait for, and pulls down through parallel nfets, so no stack holds a
+* node that floats.
+
 * HN: BOT stays on VSSA until G has risen
 XNH1 HN  HB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPH1 HN  HB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow rise
 XCHN VSSA HN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 fF, sets the delay and holds the kick from HB under 40 mV
 
-* HD = NOR(HN, TD) holds BOT on VSSA, T = NOR(HD, HB) ties it to VIN. TD
-* is T after TB, so HD rises only once both halves of MTN/MTP are off, and
-* T rises only once HD has fallen: the two paths never overlap.
-XND1 HD  HN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND2 HD  TD  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPD1 HDM HN  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak: BOT falls slowly enough for G to follow
-XPD2 HD  TD  HDM  VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak: BOT falls slowly enough for G to follow
-XNT1 T   HD  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNT2 T   HB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPT1 TM  HB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, doubled; the first to switch off sits at VDDA, so TM never floats above it
-XPT2 T   HD  TM   VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, doubled
-XNTB TB  T   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPTB TB  T   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNTD TD  TB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPTD TD  TB  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.42 ps=2.42
-XCTD VSSA TD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 fF, holds TD within the rails as TB swings
-XNDB HDB HD  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds HDB against the kick from HL
+* HD holds BOT on VSSA: low once HN rises, high only once TB is, so only
+* once both halves of MTN/MTP are off
+XNDH HD  HN  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDH HD  HN  TB   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak: BOT falls slowly enough for G to follow
+XNDB HDB HD  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDB HDB HD  VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PH = NOR(PDB, HDB) closes the array's power-down plate holds only once G
-* has fallen, so EN falling in track never ties VIN to VCM
-XNP1 PH  PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNP2 PH  HDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPP1 PHM PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-XPP2 PH  HDB PHM  VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+* T ties BOT to VIN: low at once when HB rises, high only once HD has fallen
+XNT  T   HB  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNT2 T   HD  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds T low until HD falls
+XPT  T   HB  HDB  VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCT  VSSA T  VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF, holds T within the rails while HD falls
+XNTB TB  T   VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPTB TB  T   VDDA VDDA sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* HL = NOR(TR, HDB) drives the hold pull-down: at the start it lets go of G
-* only once PG has fallen, at the end it takes G once BOT is on VSSA
-XNL1 HL  TR  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow fall
-XNL2 HL  HDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPL1 HLM TR  VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ series pair, small for its kick on HLM
-XPL2 HL  HDB HLM  VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-XCHL VSSA HL VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF, holds HL and HLM within the rails as TR swings
+* HL drives the hold pull-down: it lets go of G only once PG has fallen,
+* and takes it again only once HD has put BOT on VSSA
+XNL  HL  TR  VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow fall
+XNL2 HL  HDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds HL low until HD rises
+XPL  HL  TR  HD   VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small for its kick on HL
+XCHL VSSA HL VSSA VSSA sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 fF, holds HL within the rails while neither side drives it
+
+* PH closes the array's power-down plate holds only once G has fallen, so
+* EN falling in track never ties VIN to VCM
+XNP  PH  PDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNP2 PH  HDB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds PH low until HD rises
+XPP  PH  PDB HD   VDDA sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ===========================================================================
 * Boost capacitor and its charge path
@@ -119,7 +117,6 @@ CWPH  PH  VSSA 5f
 CWHD  HD  VSSA 2f
 CWT   T   VSSA 2f
 CWTB  TB  VSSA 2f
-CWTD  TD  VSSA 1f
 CWHL  HL  VSSA 1f
 CWKP  KP  VSSA 1f
 

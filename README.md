@@ -217,9 +217,9 @@ The blocks are one SPICE subcircuit each, and the parents only connect them.
 | ota | spice/ota.sp, layout/core.py | three-path folded cascode, PMOS lvt input pairs, M = N = 2, Cc 375 fF recomputed from the extracted X node, 243 uA at tt (ota_open bench, extracted); drawn with common-centroid input pairs and dummies, interdigitated unit-finger mirrors, in guard rings |
 | cmfb | spice/cmfb.sp, layout/core.py | switched-capacitor CMFB on M9 with 75 fF sense and switched capacitors, referred to VBC, preset switch, plates held in power-down; drawn with equal capacitor units on both sides |
 | bias | spice/bias.sp | constant-gm core on res_high_po with start-up, cascode legs, VCMI divider, VBC replica of one M9 finger for the CMFB |
-| comparator | spice/comparator.sp | StrongARM with input and threshold pairs, NOR SR latch |
+| comparator | spice/comparator.sp | StrongARM with input and threshold pairs, NOR SR latch cleared in power-down |
 | ladder | spice/ladder.sp | eight res_high_po segments, 0.5 pF on each tap, switch at the VREFN end |
-| bootstrap | spice/bootstrap.sp | one a side: 1.2 pF boost capacitor charged to VDDA in hold and put between the input and the switch gates in phi1, release of its bottom plate delayed until the gates have risen, hold cascode in an isolated p-well, gates held low in power-down |
+| bootstrap | spice/bootstrap.sp | one a side: 1.2 pF boost capacitor charged to VDDA in hold and put between the input and the switch gates in phi1, its bottom plate on VSSA until the gates have risen and then on the input through a transmission gate driven from VDDA, never both, the hold pull-down and the pass device overlapping at both edges, hold cascode in an isolated p-well, gates held low and the plate holds released only once they have fallen in power-down |
 | caparray | spice/caparray.sp | Cs and Cf of four 125 fF MIM units a side, bridged 5-bit trim, lvt nfet input switches (w = 10 um, l = 0.15 um, one each for Cs and Cf) with bootstrapped gates, Cs and Cf bottom plates held at VCM in power-down (XNHSP, XNHFP, XNHSN, XNHFN), reference, flip and output reset switches |
 | drivers | spice/drivers.sp | inverter chains with complementary outputs, latch gated by the driven phi1e, output reset driver |
 | stage1_ctrl | rtl/stage1_ctrl.sv | slot counter, phases, output reset, EN synchroniser, wake count, decision register, trim register |
@@ -235,9 +235,11 @@ and a fixed 16 units to Cf, so the residue jump scales as
 starts in slot 0 of an awake conversion with the CMFB preset on
 (stage1_awake, and stage1_gates_awake for the power bench), so the stage
 converts from its first conversion. Nothing sets the charge of the boost
-capacitors at such a start, so the convert, settle, power, sine and stress
-decks include benches/awake.sp, which starts each boost capacitor at VDDA
-across on the deck's first input level, as in steady conversion. The trim
+capacitors at such a start, so the convert, settle, power and sine decks
+include benches/awake.sp, which starts each boost capacitor at the level
+that charge sharing leaves in steady conversion, read off the woken stress
+bench, on the deck's first input level. The stress deck starts in
+power-down and wakes, as the product does. The trim
 deck and the model's block runs begin with a conversion that no figure
 reads. The product charges the capacitors in power-down and in every hold
 phase. The output reset holds
