@@ -49,7 +49,7 @@ other block, the bootstrap and the sampling array included, as its
 schematic (kit devices, junction areas, estimated wire loads); "schematic"
 means every block as its schematic; "model" means the real-number model of
 section 8 with parameters from extracted block runs. The stage1 run is
-`signoff run signoff/stage1.toml` in the CI run of commit f064856 (a fresh
+`signoff run signoff/stage1.toml` in the CI run of commit 4948681 (a fresh
 clone, `.ci/run`, on an 8-core machine), and the core run `signoff run
 signoff/core.toml` in the same CI run. The plots are written from the stage1
 run's folders by doc/plots.py (`make plots`), and the picture of the drawn
@@ -191,30 +191,30 @@ schematic", because the stage is not extracted whole).
      - convert, extracted
    * - Conversion error with mismatch (LSB)
      - 5 samples at tt
-     - 0.48
+     - 0.50
      -
-     - 0.60
+     - 0.63
      - 1.0 max
      - convert, extracted
    * - Residue settling error 40 ns into phi2 (mV)
      - 0.6 V step from reset, 10 MS/s
-     - 0.0044
-     - 0.0044
-     - 0.025
+     - 0.0041
+     - 0.0041
+     - 0.024
      - 0.5 max
      - settle, extracted
    * - Residue 0.5 ns before phi2 (mV)
      - outputs held by the reset phase
-     - 0.60
-     - 0.60
-     - 1.65
+     - 1.19
+     - 2.28
+     - 4.13
      - 50 max
      - settle, extracted
    * - Output CM against VCM, 20 ns and 40 ns into phi2 (mV)
      - 0.6 V steps
-     - 1.73, 1.47
-     - 4.22, 1.79
-     - 7.36, 8.59
+     - 1.46, 1.49
+     - 3.79, 1.82
+     - 6.76, 8.62
      -
      - settle, extracted
    * - Phase margin, differential loop in phi2 (deg)
@@ -233,22 +233,22 @@ schematic", because the stage is not extracted whole).
      - loop, extracted
    * - Residue jump error after trim (%)
      - both thresholds, code trimmed at 27 C, 1.8 V
-     - 0.0043
-     - 0.0143
+     - 0.0053
+     - 0.0148
      - 0.048
      - 0.2 max
      - trim, extracted
    * - Residue jump error after trim, mismatch (%)
      - 5 samples each at tt and ss_hot
-     - 0.0011
+     - 0.0029
      -
-     - 0.068
+     - 0.047
      - 0.2 max
      - trim, extracted
    * - Residue jump error before trim (%)
      - code 16, jump short
-     - 0.276
-     - 0.309
+     - 0.277
+     - 0.310
      - 0.333
      -
      - trim, extracted
@@ -256,28 +256,28 @@ schematic", because the stage is not extracted whole).
      - D = 0 points
      - 2.0004
      - 2.0009
-     - 2.0021
+     - 2.0020
      -
      - trim, extracted
    * - Wake error, sixth phi2 after EN against steady state (mV)
      - from supply ramp, short power-down, long sleep with CLK stopped
-     - 0.0001
-     - 0.0001
+     - 0.0000
+     - 0.0000
      - 0.0003
      - 1.0 max
      - wake, extracted
    * - Power at 10 MS/s, logic included, references excluded (mW)
      - tt only
      -
-     - 0.88
+     - 0.89
      -
      - 3.6 max
      - power, extracted, controller as kit cells
    * - Power-down current, supplies and reference pins, CLK stopped (uA)
      - 85 C
-     - 0.0071
-     - 0.042
-     - 0.33
+     - 0.0092
+     - 0.060
+     - 0.49
      - 2.0 max
      - pdcurrent, extracted, controller as kit cells
    * - Bias start-up to 1 % of final current (ns)
@@ -289,65 +289,93 @@ schematic", because the stage is not extracted whole).
      - startup, schematic
    * - Comparator trip error, mean -/+ 3 sigma (mV)
      - 30 samples at tt, high / low comparator
-     - -38.5 / -38.1
+     - -38.5 / -31.9
      -
-     - +30.1 / +41.9
+     - +30.1 / +29.5
      - +/-50
      - offset, schematic
    * - Model against transistors, threshold jump difference (%)
      - same corner and trim code
-     - 0.0003
-     - 0.0003
-     - 0.0022
+     - 0.0002
+     - 0.0002
+     - 0.0007
      - 0.03 max
      - model
    * - THD at -1 dBFS, harmonics 2 to 5 of the unquantised rebuild (dBc)
      - 4.84 MHz, 10 MS/s, 64 conversions, code 19, no device noise
-     - -80.9
-     - -79.8
-     - -76.6
+     - -80.5
+     - -80.1
+     - -76.5
      - -70 max
      - sine, extracted
    * - Bootstrap and input-switch device voltage, worst terminal pair (V)
-     - ff_cold only, input at both ends of its range
-     -
-     -
-     - 1.957
+     - from power-down through a wake, +/-0.8 V inputs, EN low in track, shutdown
+     - 1.780
+     - 1.875
+     - 1.969
      - 1.98 max
+     - stress, extracted
+   * - The same at ss, 85 C and 1.89 V (V)
+     - as above
+     -
+     -
+     - 1.966
+     - 1.98 max
+     - stress, extracted
+   * - Lowest boost-capacitor bottom plate against VSSA (V)
+     - as above, 1 us past the supplies' fall
+     - -0.144
+     - -0.106
+     - -0.049
+     - -0.2 min
+     - stress, extracted
+   * - Charge an input pin draws at the start of track (pC)
+     - after a conversion at VCM, 1 ns before to 4 ns after
+     - 0.057
+     - 0.059
+     - 0.061
+     - 0.15 max
+     - stress, extracted
+   * - Charge an input pin draws at the end of phi1 (pC)
+     - DC input, 1 ns before to 4 ns after
+     - 0.028
+     - 0.035
+     - 0.037
+     - 0.05 max
      - stress, extracted
    * - Settling error at 20 MS/s, 20 ns into phi2 (mV, stretch)
      - 0.6 V step from reset
-     - 0.060
-     - 0.063
-     - 3.91
+     - 0.044
+     - 0.081
+     - 3.55
      - 0.5 max, missed
      - settle, extracted
    * - SNDR at -1 dBFS near Nyquist, ideal 9-bit back end (dB, stretch)
      - 4.978 MHz, 4096 samples, front end's tracking error, noise estimated from kT/C and .noise
      - 58.26
-     - 58.27
-     - 59.04
+     - 58.26
+     - 59.05
      - 58 min
      - sndr, model
    * - SNDR of the sine record, ideal 9-bit back end (dB, stretch)
      - 4.84 MHz, 10 MS/s, no device noise
-     - 59.86
-     - 59.95
-     - 60.25
+     - 60.02
+     - 60.92
+     - 60.92
      - 58 min
      - sine, extracted
    * - THD at -1 dBFS at 20 MS/s (dBc, stretch)
      - 9.69 MHz, ss_cold and tt only
-     - -74.9
-     - -74.9
-     - -62.5
+     - -75.7
+     - -75.7
+     - -60.3
      - -70 max, missed
      - sine, extracted
    * - SNDR at -1 dBFS at 20 MS/s, ideal 9-bit back end (dB, stretch)
      - 9.69 MHz, ss_cold and tt only
-     - 57.56
-     - 60.53
-     - 60.53
+     - 55.08
+     - 60.12
+     - 60.12
      - 58 min, missed
      - sine, extracted
 
@@ -408,64 +436,64 @@ ff4bc57, design notes, 14.1).
      - THD, transmission gates (dBc)
      - SNDR, transmission gates (dB)
    * - tt, 10 MS/s
-     - -79.8
-     - -86.5
-     - -83.4
-     - 83.2
-     - 59.95
+     - -80.1
+     - -87.3
+     - -83.3
+     - 83.3
+     - 60.92
      - -65.8
      - 58.5
    * - ss_hot, 10 MS/s
-     - -76.6
-     - -85.5
-     - -78.1
-     - 78.1
+     - -76.5
+     - -86.9
+     - -77.4
+     - 77.4
      - 60.23
      - -69.9
      - 60.5
    * - ss_cold, 10 MS/s
-     - -80.9
-     - -86.2
-     - -87.7
+     - -80.5
+     - -87.1
+     - -84.2
      - 84.2
-     - 59.86
+     - 60.02
      - -56.4
      - 54.0
    * - ff_cold, 10 MS/s
-     - -77.1
-     - -87.4
-     - -79.1
-     - 79.1
+     - -77.3
+     - -87.8
+     - -79.2
+     - 79.2
      - 60.25
      - -72.9
      - 60.3
    * - tt, 20 MS/s
-     - -74.9
-     - -84.6
-     - -76.1
-     - 76.1
-     - 60.53
+     - -75.7
+     - -86.1
+     - -76.5
+     - 76.5
+     - 60.12
      - -60.5
      - 57.6
    * - ss_cold, 20 MS/s
-     - -62.5
-     - -82.9
-     - -64.5
-     - 64.5
-     - 57.56
+     - -60.3
+     - -84.6
+     - -62.0
+     - 62.0
+     - 55.08
      - -48.7
      - 47.6
 
-At 10 MS/s every corner meets the -70 dBc of the sine_thd row, by 6.6 dB at
-ss_hot, where the array alone tracks the tone with -82.4 dBc of THD (the
+At 10 MS/s every corner meets the -70 dBc of the sine_thd row, by 6.5 dB at
+ss_hot, where the array alone tracks the tone with -84.5 dBc of THD (the
 sndr bench's tracking run, section 8.4). The ss_cold record at 20 MS/s
-reads -62.5 dBc, mostly the third and fifth harmonics (HD5 -67.0 dBc). This
-is the amplifier's settling at 20 MS/s (3.91 mV at ss_cold, section 11),
-not sampling. In the stage1 run the array alone tracks at ss_cold with
--93.2 dBc of THD at 10 MS/s (section 8.4). The stage1 run holds no tracking
-run at 20 MS/s. A `signoff sim` of the track bench at ss_cold and 20 MS/s on
-the circuits of commit 2406b3c (schematic array and bootstrap) gives
--92.6 dBc. The 20 MS/s rows gate nothing until the 20 MS/s mode exists.
+reads -60.3 dBc, mostly the third and fifth harmonics (HD5 -65.2 dBc). The
+amplifier does not settle at 20 MS/s (3.55 mV at ss_cold, section 11), and
+the input switches open 3.6 ns after phi1 falls at ss_cold, after phi2 has
+begun at that rate (design notes, 16.11). In the stage1 run the array alone
+tracks at ss_cold with -97.5 dBc of THD at 10 MS/s (section 8.4). The
+stage1 run holds no tracking run at 20 MS/s. The 20 MS/s rows gate nothing
+until the 20 MS/s mode exists.
 
 .. image:: sine.png
    :alt: Spectrum of the sine record at the corner of the worst THD
@@ -474,30 +502,83 @@ The figure shows the unquantised rebuild of the sine record at ss_hot, the
 corner of the worst THD at 10 MS/s, from the sine bench of the stage1 run
 (transistors, extracted OTA and CMFB, no device noise).
 
-The bootstrap_stress row takes the worst gate-source, gate-drain,
-drain-source and source or drain junction voltage of every device of both
-bootstraps and of the input switches, over five conversions of the stress
-bench with each input at both ends of its range, at ff_cold only, which
-gives the highest boosted gate and the sharpest edges. Gate to body counts
-only while the channel is off, since a conducting nfet whose gate rides
-VDDA above its input has up to 2.9 V from gate to body across its channel.
-The stage1 run gives 1.957 V against 1.98 V. The devices nearest to the
-limit are the refill pfet MCH (gate to source) and the hold cascode MCS
-(gate to drain), both between the switch gates and VDDA when the gates dip
-67 mV below VSSA as phi1 rises, and then the delay inverter of the bottom
-plate's release (PH1 and PH2, 1.948 V), whose node dips below VSSA at the
-same edge.
+The stress bench starts in power-down and wakes as the product does, with
+the charge that power-down leaves on the boost capacitors. Its first
+conversion is at +0.8 V differential and its second at -0.8 V, so each
+input reaches both ends of an over-range swing. Two conversions at VCM
+follow, then EN falls 20 ns into the fifth phi1 and the inputs, references
+and supplies go down by the rule of section 5.1, after which the run goes
+on for 1 us. The bootstrap_stress row takes the worst gate-source,
+gate-drain, drain-source and source or drain junction voltage of every
+device of both bootstraps and of the input switches over that run, at every
+corner, and bootstrap_stress_high_supply the same at ss, 85 C and 1.89 V,
+which no corner joins. Gate to body counts only while the channel is off,
+since a conducting nfet whose gate rides VDDA above its input has up to
+2.9 V from gate to body across its channel. The stage1 run gives 1.969 V
+at ff_cold and 1.966 V at ss, 85 C and 1.89 V against 1.98 V. The nearest
+pairs are those of the delay inverter HN and the gate HD that it drives
+(1.969 V, HN 40 mV below VSSA at the first edge after power-down) and the
+transmission gate's pfet against a bottom plate kicked below VSSA
+(1.964 V). The plan's aim of 1.92 V, which would leave the drawn bootstrap
+room for its wiring, is not met (section 11).
+
+The bootstrap_bottom_plate row takes the lowest bottom plate of either
+boost capacitor against VSSA. It is lowest at the end of the run, after
+the supplies have gone, when the refill pfet drains the top plate into the
+dead VDDA faster than the bottom plate's pull-down, which has lost its gate
+drive, can hold it: -0.144 V at ss_hot, and -0.049 to -0.106 V at the
+other corners (stage1 run, design notes, 16.5). In operation it stays
+within 45 mV of VSSA (lowest -0.044 V, at ss_cold).
+
+Each input pin draws the charge below (stress bench of the stage1 run), for
+whoever designs the driver. The charge per conversion is the largest net
+charge from one start of track to the next, over the bench's over-range
+steps of 0.8 V a side; the peak current is the largest current over the
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Charge per conversion (pC)
+     - Peak current (mA)
+     - Start of track after VCM (pC)
+     - End of phi1 (pC)
+   * - tt
+     - 1.29
+     - 2.50
+     - 0.059
+     - 0.035
+   * - ss_hot
+     - 1.49
+     - 1.82
+     - 0.059
+     - 0.028
+   * - ss_cold
+     - 1.50
+     - 1.97
+     - 0.061
+     - 0.029
+   * - ff_cold
+     - 1.09
+     - 3.33
+     - 0.057
+     - 0.037
+   * - ss, 85 C, 1.89 V
+     - 1.53
+     - 2.50
+     - 0.055
+     - 0.034
 
 The stress bench also prints the highest n-well voltage to the substrate
-(well_v), 3.04 V at ff_cold. It comes from the pfets whose wells sit on the
-capacitor's top plate (MCH, MPS and MOF), which rides VDDA above the input.
-The 3.04 V is the bench's first conversion, which starts awake with the
-capacitor and the gates already VDDA above the input. In steady conversion,
-after the charge is shared with the gates, the top plate reaches 2.86 V. The
-row does not judge it, because the rule covers the terminals of the 1.8 V
-devices and the well junction to the substrate is none of them. The netlist
-holds no diodes of these wells, so their junction leakage is not simulated
-either, and no bench of the stage1 run checks the junction's rating.
+(well_v), 3.06 V at ss, 85 C and 1.89 V and 3.03 V at ff_cold. It comes
+from the pfets whose wells sit on the capacitor's top plate (MCH, MPS and
+MOF), which rides 0.93 VDDA above a 1.25 V input. The row does not judge
+it, because the rule covers the terminals of the 1.8 V devices and the
+well junction to the substrate is none of them. The netlist holds no
+diodes of these wells, so their junction leakage is not simulated either,
+and no bench of the stage1 run checks the junction's rating.
 
 4. Timing
 =========
@@ -586,9 +667,9 @@ from the logic bench (controller RTL with the model in Icarus).
      - 0.0003
      - mV
    * - Current in power-down at 85 C, CLK stopped (pdcurrent)
-     - 0.0071
-     - 0.042
-     - 0.33
+     - 0.0092
+     - 0.060
+     - 0.49
      - uA
 
 The wake bench covers three cases in one transient: a supply ramp with EN
@@ -597,8 +678,10 @@ stopped two edges after EN falls. The logic bench also drops EN in phi1, in
 phi2 with CLK stopped and as a 3 ns pulse, and checks that the controller
 clears at once and restarts cleanly each time.
 
-The power-down current is largest at ff_cold, where 0.32 uA of the 0.33 uA
-is drawn from VDDA (pdcurrent, stage1 run).
+The power-down current is largest at ff_cold, where 0.48 uA of the 0.49 uA
+is drawn from VDDA (pdcurrent, stage1 run). With VDDD 0.18 V above VDDA it
+read 48 uA until each comparator cleared its output latch in power-down
+(design notes, 16.8).
 
 5.1 Supply sequencing
 ---------------------
@@ -648,23 +731,23 @@ The LSB is the model bench's ratio step at each corner (27 C, 1.8 V).
      - LSB per code (%)
    * - tt
      - 19
-     - 19, 19, 19, 19, 19
-     - 0.0143
+     - 20, 19, 19, 19, 19
+     - 0.0148
      - 0.0988
    * - ss (ss_hot)
      - 19
-     - 19, 18, 19, 18, 19
-     - 0.0043
+     - 19, 19, 19, 19, 19
+     - 0.0053
      - 0.1020
    * - ss (ss_cold)
      - 19
      -
-     - 0.0297
+     - 0.0282
      - 0.1020
    * - ff (ff_cold)
      - 20
      -
-     - 0.0478
+     - 0.0475
      - 0.0954
 
 .. image:: trim.png
@@ -880,47 +963,47 @@ code.
      - 2437, 2437
      - 1924, 1924
      - 2714, 2715
-     - 2910, 2910
+     - 2911, 2911
    * - A at residue -0.2 and +0.2 V (the jump points)
      - 2417, 2417
-     - 1878, 1875
-     - 2702, 2702
+     - 1879, 1879
+     - 2700, 2696
      - 2901, 2901
    * - A at residue -0.6 and +0.6 V
      - 2127, 2127
      - 1253, 1254
-     - 2543, 2543
+     - 2543, 2544
      - 2782, 2782
    * - Vinj (uV)
-     - -1.81
-     - -1.48
-     - 1.78
+     - -1.83
+     - -1.20
+     - 1.60
      - -2.35
    * - delay, tau (ns)
-     - 0.87, 2.50
-     - 0.48, 3.52
-     - 0.78, 3.11
-     - 1.40, 1.48
+     - 0.92, 2.39
+     - 0.44, 3.46
+     - 0.87, 2.97
+     - 1.66, 1.28
    * - Slew rate (V/ns)
-     - 0.240
-     - 0.170
-     - 0.085
-     - 0.175
+     - 0.251
+     - 0.173
+     - 0.084
+     - 0.174
    * - CM dip of a 0.6 V step at 10 ns (mV), tau_cm (ns)
-     - -23.5, 4.28
-     - -26.7, 6.40
-     - -60.3, 6.31
-     - -19.7, 2.45
+     - -21.4, 4.08
+     - -24.3, 6.25
+     - -58.1, 6.27
+     - -17.9, 2.40
    * - CM against VCM in steady conversion (mV)
-     - -2.03
-     - -1.62
-     - 8.87
+     - -2.05
+     - -1.41
+     - 9.02
      - -1.72
    * - cm_coupling (per V of residue and V of CM)
-     - 0.0213
-     - 0.0205
-     - -0.0049
-     - 0.0255
+     - 0.0188
+     - 0.0079
+     - -0.0020
+     - 0.0253
    * - bias_start (ns)
      - 124
      - 141
@@ -961,29 +1044,29 @@ temperature, and compares the threshold jumps. The row allows 0.03 %.
    * - tt
      - 19
      - -0.0145 / -0.0145
-     - -0.0142 / -0.0143
-     - 0.0003
+     - -0.0148 / -0.0146
+     - 0.0002
    * - ss_hot
      - 19
+     - -0.0049 / -0.0049
      - -0.0053 / -0.0053
-     - -0.0040 / -0.0043
-     - 0.0013
+     - 0.0004
    * - ss_cold
      - 19
      - +0.0274 / +0.0274
-     - +0.0295 / +0.0297
-     - 0.0022
+     - +0.0282 / +0.0282
+     - 0.0007
    * - ff_cold
      - 20
      - +0.0475 / +0.0475
-     - +0.0478 / +0.0478
-     - 0.0003
+     - +0.0473 / +0.0475
+     - 0.0002
 
 The model finds the same codes as the transistor trim bench at every corner.
 With the planted bias fault (tests/faults/bias_half_core.patch, half the
 bias current) applied to a copy, the model bench at tt gave 0.06 %, because
 the weaker OTA's D steps settle less than the model's single time constant
-says. The settling row catches that fault at ss_cold, 3.88 mV in the fault
+says. The settling row catches that fault at ss_cold, 4.72 mV in the fault
 run of the stage1 run.
 
 .. image:: settling.png
@@ -991,7 +1074,7 @@ run of the stage1 run.
 
 The figure shows the largest step (0.6 V from reset) at ss_cold, from the
 model bench's block run in the stage1 run, against the model with that
-run's parameters. The transistors ring after slewing (5 mV of overshoot
+run's parameters. The transistors ring after slewing (about 7 mV of overshoot
 near 16 ns) and the model does not. Both are within 0.01 mV of the final
 value at 40 ns.
 
@@ -1021,7 +1104,7 @@ with x the input, x' and x'' its first and second derivatives, and the model
 adds e to the input at the fall of phi1e. The slope term b0 is a lag of 51
 to 75 ps. The fit holds the second and third harmonics but not the fourth
 and fifth, so the bench fails a fit that misses or adds more than -84 dBc of
-distortion against the run's own samples. The worst miss is -90.5 dBc at
+distortion against the run's own samples. The worst miss is -90.6 dBc at
 ff_cold.
 
 The noise is an estimate, since ngspice has no periodic noise analysis and
@@ -1060,45 +1143,45 @@ noiseless SNDR has the tracking error only.
      - 91.6
      - 295.6
      - 309.5
-     - -92.9
+     - -91.5
      - 60.84
-     - 60.85
-     - 58.27
+     - 60.86
+     - 58.26
    * - ss_hot
      - 19
      - 1.190, 1.161
      - 93.5
      - 294.9
      - 309.3
-     - -82.4
+     - -84.5
      - 60.96
-     - 60.93
-     - 58.26
+     - 60.95
+     - 58.33
    * - ss_cold
      - 19
      - 1.190, 1.161
      - 75.4
      - 231.6
      - 243.5
-     - -93.2
+     - -97.5
      - 60.84
-     - 60.83
-     - 59.04
+     - 60.82
+     - 59.05
    * - ff_cold
      - 20
      - 0.909, 0.883
      - 86.7
      - 282.3
      - 295.3
-     - -87.1
+     - -87.6
      - 60.83
      - 60.81
-     - 58.47
+     - 58.50
 
 With ideal sampling and no noise the model comes within 0.2 dB of an ideal
 10-bit converter at -1 dBFS (61.0 dB), and the tracking error costs at most
 0.03 dB. With the estimated noise the model meets the stretch row of 58 dB
-at every corner, by 0.26 dB at ss_hot. The amplify phase holds about 90 %
+at every corner, by 0.26 dB at tt. The amplify phase holds about 90 %
 of the noise power.
 
 .. image:: spectrum.png
@@ -1112,7 +1195,7 @@ and extracted by signoff with capacitance only. The other blocks, the
 bootstrap and the sampling array among them, are schematics with junction
 areas and estimated wire loads. The figures below
 come from the core run (`signoff run signoff/core.toml`, the CI run of
-commit f064856) and from layout/coupling.py on its extracted OTA.
+commit 4948681) and from layout/coupling.py on its extracted OTA.
 
 .. list-table::
    :header-rows: 1
@@ -1192,7 +1275,7 @@ pass with no failed check and no unknown output.
 ===========
 
 Every binding row of the specification and every project row is met at
-every corner. The items below are not. The first four stand in
+every corner. The items below are not. All but the last stand in
 signoff/pending with their best figures (the 20 MS/s sine as two entries),
 and the last is a reported figure that gates nothing.
 
@@ -1204,19 +1287,30 @@ and the last is a reported figure that gates nothing.
      - Figure
      - Reason
    * - Settling at 20 MS/s (stretch)
-     - 3.91 mV at ss_cold and 1.64 mV at ss_hot against 0.5 mV, 20 ns into
-       phi2, met at tt (0.063 mV) and ff_cold (0.060 mV), stage1 run,
+     - 3.55 mV at ss_cold and 1.48 mV at ss_hot against 0.5 mV, 20 ns into
+       phi2, met at tt (0.081 mV) and ff_cold (0.044 mV), stage1 run,
        extracted
      - The CM loop and the slewing of the largest step take most of the
        22.5 ns phase at the slow corners. One attempt, twice the OTA current,
        is recorded in "Attempts at the 20 MS/s settling row" and was not
        adopted.
    * - THD and SNDR of the sine at 20 MS/s (stretch)
-     - -62.5 dBc and 57.56 dB at ss_cold against -70 dBc and 58 dB, met at
-       tt (-74.9 dBc, 60.53 dB), stage1 run, extracted
+     - -60.3 dBc and 55.08 dB at ss_cold against -70 dBc and 58 dB, met at
+       tt (-75.7 dBc, 60.12 dB), stage1 run, extracted
      - The amplifier does not settle at 20 MS/s at ss_cold (the item
-       above), while the array alone tracks at -92.6 dBc there
-       (section 3.3). The rows gate nothing until the 20 MS/s mode exists.
+       above), and the bootstrap opens the input switches only after phi2
+       has begun at that rate (section 3.3). The rows gate nothing until
+       the 20 MS/s mode exists.
+   * - Bootstrap device voltage against the plan's aim
+     - 1.969 V at ff_cold and 1.966 V at ss, 85 C and 1.89 V against the
+       aim of 1.92 V, stage1 run; the 1.98 V rows are met
+     - The edge logic's nodes are kicked up to about 40 mV past the rails
+       at 1.89 V. Three attempts are recorded in the design notes, 16.4.
+   * - CI time against the plan's budget
+     - 15,977 CPU seconds in the CI run of 4948681 against 11,000 s
+       (section 8 of the README)
+     - The repaired bootstrap and the stress bench's new runs add to every
+       whole-stage transient (design notes, 15.10).
    * - Noise of the amplify phase against the plan's budget
      - 231.6 to 295.6 uV rms input-referred against the plan's 95 uV (sndr
        bench of the stage1 run, extracted). The SNDR stretch row is still

@@ -827,6 +827,31 @@ README's table.
    cuts that were tried moved figures (the sine deck's step, 15.3; the
    offset deck's step, 15.2; the tracking deck, 15.3) and were not kept.
 
+15.10 CPU time of the bootstrap repair
+   The CI run of 4948681, with the repaired bootstrap, the stress bench
+   from a wake at every corner and its fault, took 15,977 CPU seconds
+   (2237 s of wall time), against the plan's 11,000. A CI run of the
+   landed commit ec8aa19 in a fresh clone on the same day took 11,402 CPU
+   seconds (1750 s), so the repair costs about 4,600 s in CI runs. Pairs
+   of runs side by side, each with the landed and the repaired circuits,
+   give the cost of the circuit itself: the trim bench at tt 280 s against
+   245 s (`signoff sim` under `time`), the wake deck at tt 371 s against
+   298 s and the sine deck at tt 540 s against 457 s (ngspice by hand in
+   the CI runs' folders, `rusage`), so 14 to 24 % more, with 6 to 8 % more time points and Newton
+   iterations and about 16 % more device evaluation per iteration, from
+   the edge logic's added devices. The stress bench's five runs add about
+   500 s. At the ss and ff corners the operating point of decks that start
+   without the boost capacitors' charge still fails Newton and gmin
+   stepping and takes source stepping, 10 to 13 s each time, seven times
+   in most trim runs (trim logs of the CI run), which the landed bootstrap
+   needed in three runs of fourteen. The rest is the run-to-run spread of
+   CPU time under eight concurrent runs, which moved the same landed decks
+   by up to a quarter (15.9). Two cuts are left for the next step: the
+   boost capacitors' charge (benches/awake.sp) in the trim and model decks,
+   whose first conversion no figure reads, so their operating points need
+   no stepping, and fewer devices in the edge logic, whose MOS capacitors
+   could be MIM units. The aim stays in signoff/pending.
+
 16. Bootstrap repairs
 ---------------------
 
@@ -848,8 +873,8 @@ that deck (seven conversions, the same edges judged) with the same figures
    MTN/MTP driven from VDDA. T, which closes it, rises only once HD has
    fallen, and HD, which holds BOT on VSSA, rises only once TB has, so
    neither conducts until the other is off and the input pins have no path
-   to a rail. The same figures read 0.053 to 0.061 pC and 0.028 to
-   0.037 pC. What remains at the rise is the charge that lifts BOT with the
+   to a rail. The same figures read 0.057 to 0.061 pC and 0.028 to
+   0.037 pC in the stage1 run of the CI run of 4948681. What remains at the rise is the charge that lifts BOT with the
    capacitor to the input; at the fall, the channel charge of the input
    switches.
 
@@ -945,18 +970,19 @@ that deck (seven conversions, the same edges judged) with the same figures
         - Worst device (V)
         - Power-down current (uA)
       * - 1.89, 1.89
-        - 1.950
-        - 0.557
+        - 1.969
+        - 0.491
       * - 1.89, 1.71
-        - 1.949
-        - 1.286
+        - 1.966
+        - 1.220
       * - 1.71, 1.89
         - 1.937
-        - 0.340
+        - 0.291
 
-   The equal-supply figure rose from 0.331 to 0.557 uA with the repaired
-   bootstrap (not split further by device), within the plan's 0.6 uA of
-   analog leakage. The two devices added to each comparator take mismatch
+   The equal-supply row is the stage1 run of the CI run of 4948681, the
+   others `signoff sim` runs of the same circuits. The equal-supply figure
+   rose from 0.331 to 0.491 uA with the repaired bootstrap (not split
+   further by device), within the plan's 0.6 uA of analog leakage. The two devices added to each comparator take mismatch
    draws, so the low comparator's 30 offset samples are new draws: mean
    -/+ 3 sigma -31.9 and +29.5 mV against -38.1 and +41.9 mV before
    (`signoff sim` of the offset bench at tt); the high comparator, drawn
@@ -989,3 +1015,18 @@ that deck (seven conversions, the same edges judged) with the same figures
    point takes 45 iterations, 0.14 s, and the settle deck at tt 56 s of
    CPU for its two runs against 64 s with the landed bootstrap and 98 s
    with the NOR gates (`signoff sim`, with other runs beside them).
+
+16.11 Switch turn-off at 20 MS/s
+   The end of track now takes three steps before the pull-down reaches G
+   (the gate opens, BOT returns to VSSA through a slowly rising HD, then
+   HL rises), so the input switches are off (G within 0.3 V of the lower
+   of VIN and 0.45 V) 3.6 ns after phi1 falls at ss_cold, 2.9 ns at tt
+   and 2.1 ns at ff_cold (stress bench of the CI run of 4948681), against
+   about 1 ns with the landed bootstrap. At 10 MS/s phi2 begins 5 ns after
+   phi1 falls. At 20 MS/s the gap is 2.5 ns, so at ss_cold and tt the
+   input switches still conduct as phi2 connects the Cs plates to the
+   references. In that run sine_thd_20msps reads -60.3 dBc and
+   sine_sndr_20msps 55.08 dB at ss_cold, against -62.5 dBc and 57.56 dB
+   before, and settling_20msps 3.55 mV against 3.91 mV. Both sine rows are
+   stretch rows that the 20 MS/s mode must close, and that mode needs the
+   end of track within its gap at ss_cold.

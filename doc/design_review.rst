@@ -407,10 +407,10 @@ the pins, which builds their fixes, and are not listed here yet.
      - input_crowbar_rise and input_crowbar_fall at every corner: the
        charge a pin draws around the rise of track after a conversion at
        VCM, at most 0.15 pC, and around each fall of phi1, at most
-       0.05 pC. The landed bootstrap on the same deck reads 0.375 to
-       0.693 pC and 0.068 to 0.154 pC over the four corners, the repaired
-       one 0.053 to 0.061 and 0.028 to 0.037 pC (`signoff sim` of the
-       stress bench, design notes, 16.1).
+       0.05 pC: 0.057 to 0.061 pC and 0.028 to 0.037 pC in the stage1 run
+       of the CI run of 4948681. The landed bootstrap on the first form of
+       the deck reads 0.375 to 0.693 pC and 0.068 to 0.154 pC over the four
+       corners (`signoff sim` of the stress bench, design notes, 16.1).
    * - Y2
      - With VDDA lost during phi1, G and TOP stay near 2.8 V with nothing
        to discharge them; no bench lowered a supply and the datasheet gave
@@ -434,9 +434,11 @@ the pins, which builds their fixes, and are not listed here yet.
        over +/-0.8 V and runs at every corner. The hold pull-down lets go
        of G only once PG has fallen (HL), and takes it at the end while
        MPS still holds it. awake.sp starts at the charge-shared level.
-     - bootstrap_stress at every corner from a wake, 1.767 to 1.950 V in
-       `signoff sim` of the stress bench; the 1.92 V aim is missed by the
-       edge logic's kicks and stays in signoff/pending (design notes,
+       The edge logic has no stacks, so the stage's operating point
+       converges at once (design notes, 16.10).
+     - bootstrap_stress at every corner from a wake, 1.780 to 1.969 V in
+       the stage1 run of the CI run of 4948681; the 1.92 V aim is missed by
+       the edge logic's kicks and stays in signoff/pending (design notes,
        16.4).
    * - Y6
      - P1 and PDA come at VDDD level and drive pfets on VDDA; the benches
@@ -466,9 +468,10 @@ the pins, which builds their fixes, and are not listed here yet.
        the gate driven from VDDA, which draws nothing on the boost
        capacitor. An lvt MBD of 16 um holds BOT as the supplies fall
        (design notes, 16.5).
-     - bootstrap_bottom_plate at every corner, at least -0.2 V: -0.114 to
-       -0.037 V in `signoff sim` of the stress bench, worst at ss_hot at
-       the end of the shutdown.
+     - bootstrap_bottom_plate at every corner, at least -0.2 V: -0.144 to
+       -0.049 V in the stage1 run of the CI run of 4948681, worst at ss_hot
+       1 us after the supplies' fall, and -0.044 V at worst while VDDA is
+       up.
    * - Z2
      - A crowbar figure taken at the fall alone passes a crowbar left at
        the rise, where the plates' normal charge hides it.
@@ -480,9 +483,9 @@ the pins, which builds their fixes, and are not listed here yet.
      - No corner joins heat with 1.89 V.
      - serious
      - A stress row at ss_hot with VDDA and VDDD at 1.89 V.
-     - bootstrap_stress_high_supply: 1.950 V in `signoff sim` of the
-       stress bench; the planted fault of the hold cascode's body is
-       caught there.
+     - bootstrap_stress_high_supply: 1.966 V in the stage1 run of the CI
+       run of 4948681; the planted fault of the hold cascode's body is
+       caught there at 3.045 V.
    * - Z6
      - VREFP on a dead VDDA forward-biases the reference pfets; the stress
        case ramped VDDA alone; a rule counted in conversions fails with

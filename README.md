@@ -43,7 +43,7 @@ procedure and codes, the three-path OTA against a plain folded cascode, the
 real-number model with its parameters and agreement, the layout, the
 controller's flow results and what is not met, with its plots.
 
-The figures below come from the CI run of commit f064856 (section 8): one
+The figures below come from the CI run of commit 4948681 (section 8): one
 `signoff run signoff/stage1.toml` and one `signoff run signoff/core.toml`,
 at the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high),
 ss_cold (1.71 V, -40 C, res and cap high) and ff_cold (1.89 V, -40 C, res
@@ -61,34 +61,38 @@ lists the stretch rows and the plan targets still missed.
 |---|---|---|---|---|---|
 | convert_typical (input rebuilt from D and residue, error from best-fit line) | at most 1 LSB | 0.53 LSB | tt | | stage1 |
 | convert | at most 1 LSB | 0.57 LSB | ff_cold | 0.47 to 0.57 | stage1 |
-| settling, 40 ns into phi2 after a 0.6 V step, 10 MS/s | at most 0.5 mV | 0.025 mV | ss_cold | 0.0044 to 0.025 | stage1 |
+| settling, 40 ns into phi2 after a 0.6 V step, 10 MS/s | at most 0.5 mV | 0.024 mV | ss_cold | 0.0041 to 0.024 | stage1 |
 | phase_margin, differential loop in phi2 | at least 60 deg | 78.7 deg | ff_cold | 78.7 to 87.6 | stage1, core |
 | cm_phase_margin, CM loop through the CMFB | at least 45 deg | 85.6 deg | ff_cold | 85.6 to 89.6 | stage1 |
-| jump_trimmed, residue jump after trim | at most 0.2 % | 0.048 % | ff_cold | 0.0043 to 0.048 | stage1 |
-| jump_trimmed_mismatch, 5 samples at tt and ss_hot | at most 0.2 % | 0.068 % | ss_hot sample 4 | 0.0011 to 0.068 | stage1 |
-| wake, sixth phi2 after EN against steady state, worst of three cases | at most 1 mV | 0.0003 mV | ff_cold | 0.0001 to 0.0003 | stage1 |
-| power at 10 MS/s, logic as kit cells | at most 3.6 mW | 0.88 mW | tt | | stage1 |
-| powerdown_current at 85 C, supplies and reference pins | at most 2 uA | 0.33 uA | ff_cold | 0.0071 to 0.33 | stage1 |
+| jump_trimmed, residue jump after trim | at most 0.2 % | 0.048 % | ff_cold | 0.0053 to 0.048 | stage1 |
+| jump_trimmed_mismatch, 5 samples at tt and ss_hot | at most 0.2 % | 0.047 % | ss_hot sample 1 | 0.0029 to 0.047 | stage1 |
+| wake, sixth phi2 after EN against steady state, worst of three cases | at most 1 mV | 0.0003 mV | ff_cold | 0.0000 to 0.0003 | stage1 |
+| power at 10 MS/s, logic as kit cells | at most 3.6 mW | 0.89 mW | tt | | stage1 |
+| powerdown_current at 85 C, supplies and reference pins | at most 2 uA | 0.49 uA | ff_cold | 0.0092 to 0.49 | stage1 |
 | bias_startup | at most 200 ns | 141 ns | ss_hot | 104 to 141 | stage1 |
-| model_jump, threshold jump of the model against the transistors (model) | at most 0.03 % | 0.0022 % | ss_cold | 0.0003 to 0.0022 | stage1 |
+| model_jump, threshold jump of the model against the transistors (model) | at most 0.03 % | 0.00074 % | ss_cold | 0.00019 to 0.00074 | stage1 |
 | logic_bench, failed checks of the controller bench around the model | 0 | 0 | | | stage1 |
 | logic_reset, unknown outputs after reset in Icarus | 0 | 0 | | | stage1 |
 | flow_routing, detailed-route violations of the controller | 0 | 0 | | | stage1 |
 | flow_setup, worst of slow and fast with 5 % derate, 200 MHz | at least 0 ns | 0.50 ns | | | stage1 |
 | flow_hold, worst of slow and fast with 5 % derate | at least 0 ns | 0.137 ns | | | stage1 |
-| convert_mismatch (project row), 5 samples at tt | at most 1 LSB | 0.60 LSB | tt sample 1 | 0.48 to 0.60 | stage1 |
+| convert_mismatch (project row), 5 samples at tt | at most 1 LSB | 0.63 LSB | tt sample 1 | 0.50 to 0.63 | stage1 |
 | comparator_offset_high and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | -38.5 mV | tt | -38.5 to +30.1 | stage1 |
-| comparator_offset_low and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | +41.9 mV | tt | -38.1 to +41.9 | stage1 |
-| reset_residue (project row), residue 0.5 ns before phi2 | at most 50 mV | 1.65 mV | ss_cold | 0.60 to 1.65 | stage1 |
-| sine_thd (project row), THD of a -1 dBFS tone at 4.84 MHz, harmonics 2 to 5 of the unquantised rebuild, whole stage in transistors without device noise, 10 MS/s | at most -70 dBc | -76.6 dBc | ss_hot | -80.9 to -76.6 | stage1 |
-| bootstrap_stress (project row), worst gate-source, gate-drain, drain-source or junction voltage of a bootstrap or input-switch device, input at both ends of its range | at most 1.98 V | 1.957 V | ff_cold | ff_cold only | stage1 |
+| comparator_offset_low and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | -31.9 mV | tt | -31.9 to +29.5 | stage1 |
+| reset_residue (project row), residue 0.5 ns before phi2 | at most 50 mV | 4.13 mV | ss_hot | 1.19 to 4.13 | stage1 |
+| sine_thd (project row), THD of a -1 dBFS tone at 4.84 MHz, harmonics 2 to 5 of the unquantised rebuild, whole stage in transistors without device noise, 10 MS/s | at most -70 dBc | -76.5 dBc | ss_hot | -80.5 to -76.5 | stage1 |
+| bootstrap_stress (project row), worst gate-source, gate-drain, drain-source or junction voltage of a bootstrap or input-switch device, from power-down through a wake, +/-0.8 V inputs, EN falling in track and both supplies going down | at most 1.98 V | 1.969 V | ff_cold | 1.780 to 1.969 | stage1 |
+| bootstrap_stress_high_supply (project row), the same at ss, 85 C and 1.89 V | at most 1.98 V | 1.966 V | ss_hot, 1.89 V | | stage1 |
+| bootstrap_bottom_plate (project row), lowest boost-capacitor bottom plate against VSSA over the same run | at least -0.2 V | -0.144 V | ss_hot | -0.144 to -0.049 | stage1 |
+| input_crowbar_rise (project row), charge an input pin draws around the start of track after a conversion at VCM | at most 0.15 pC | 0.061 pC | ss_cold | 0.057 to 0.061 | stage1 |
+| input_crowbar_fall (project row), charge an input pin draws around each fall of phi1 | at most 0.05 pC | 0.037 pC | ff_cold | 0.028 to 0.037 | stage1 |
 | jump_untrimmed at code 16 (reported) | none | 0.33 % | | 0.28 to 0.33, jump short | stage1 |
-| slope_gain after trim (reported) | none | 2.0021 | | 2.0004 to 2.0021 | stage1 |
-| settling_20msps (stretch) | at most 0.5 mV | 3.91 mV, missed | ss_cold | 0.060 to 3.91 | stage1 |
-| sndr at -1 dBFS near Nyquist, ideal 9-bit back end, front end's tracking error, noise from kT/C and .noise (stretch, model) | at least 58 dB | 58.26 dB | ss_hot | 58.26 to 59.04 | stage1 |
-| sine_sndr (stretch), SNDR of the sine_thd record with an ideal 9-bit back end | at least 58 dB | 59.86 dB | ss_cold | 59.86 to 60.25 | stage1 |
-| sine_thd_20msps (stretch), 9.69 MHz at 20 MS/s, ss_cold and tt | at most -70 dBc | -62.5 dBc, missed | ss_cold | -74.9 to -62.5 | stage1 |
-| sine_sndr_20msps (stretch), same record, ss_cold and tt | at least 58 dB | 57.56 dB, missed | ss_cold | 57.56 to 60.53 | stage1 |
+| slope_gain after trim (reported) | none | 2.0020 | | 2.0004 to 2.0020 | stage1 |
+| settling_20msps (stretch) | at most 0.5 mV | 3.55 mV, missed | ss_cold | 0.044 to 3.55 | stage1 |
+| sndr at -1 dBFS near Nyquist, ideal 9-bit back end, front end's tracking error, noise from kT/C and .noise (stretch, model) | at least 58 dB | 58.26 dB | tt | 58.26 to 59.05 | stage1 |
+| sine_sndr (stretch), SNDR of the sine_thd record with an ideal 9-bit back end | at least 58 dB | 60.02 dB | ss_cold | 60.02 to 60.92 | stage1 |
+| sine_thd_20msps (stretch), 9.69 MHz at 20 MS/s, ss_cold and tt | at most -70 dBc | -60.3 dBc, missed | ss_cold | -75.7 to -60.3 | stage1 |
+| sine_sndr_20msps (stretch), same record, ss_cold and tt | at least 58 dB | 55.08 dB, missed | ss_cold | 55.08 to 60.12 | stage1 |
 
 The sine bench converts the tone on the whole stage in transistors with no
 device noise, while the sndr row converts on the model with the front end's
@@ -97,42 +101,46 @@ by side at each corner (stage1 run).
 
 | Corner | sine SNDR (dB) | sine THD (dBc) | sndr (model, dB) |
 |---|---|---|---|
-| tt | 59.95 | -79.8 | 58.27 |
-| ss_hot | 60.23 | -76.6 | 58.26 |
-| ss_cold | 59.86 | -80.9 | 59.04 |
-| ff_cold | 60.25 | -77.1 | 58.47 |
-| tt, 20 MS/s | 60.53 | -74.9 | |
-| ss_cold, 20 MS/s | 57.56 | -62.5 | |
+| tt | 60.92 | -80.1 | 58.26 |
+| ss_hot | 60.23 | -76.5 | 58.33 |
+| ss_cold | 60.02 | -80.5 | 59.05 |
+| ff_cold | 60.25 | -77.3 | 58.50 |
+| tt, 20 MS/s | 60.12 | -75.7 | |
+| ss_cold, 20 MS/s | 55.08 | -60.3 | |
 
 The sine figures are set by the 9-bit back end and the stage's distortion.
 The sndr row also carries 244 to 310 uV rms of estimated noise, which costs
-it 1.8 to 2.7 dB against its own noiseless figure. At 20 MS/s the ss_cold
+it 1.8 to 2.6 dB against its own noiseless figure. At 20 MS/s the ss_cold
 record misses because the amplifier does not settle in the shorter phase
-(settling_20msps), not because of sampling. These two rows gate nothing
-until the 20 MS/s mode exists.
+(settling_20msps), and since this step also because the repaired bootstrap
+opens the input switches 3.6 ns after phi1 falls at ss_cold (2.9 ns at tt),
+later than the 2.5 ns gap before phi2 at that rate (design notes, 16.11).
+These two rows gate nothing until the 20 MS/s mode exists.
 
-The settle deck now starts its boost capacitors charged, as the other
-decks that start awake do. Before, its first step at ss_cold came out at
--0.30 V in place of +0.60 V, so the landings since the bootstrap judged a
-0.3 V step there (0.048 mV); the full step gives 0.025 mV (design notes,
-15.7).
+The bootstrap no longer ties an input pin to a rail at either edge of
+phi1. In a conversion after one at VCM each pin draws 0.057 to 0.061 pC
+around the start of track and 0.028 to 0.037 pC around each fall of phi1,
+where the landed bootstrap drew 0.375 to 0.693 pC and 0.068 to 0.154 pC
+(design notes, 16.1). The stress bench now starts in power-down, wakes,
+swings each input over +/-0.8 V, lowers EN in track and takes the supplies
+down by the datasheet's rule.
 
 The setup slack at 400 MHz (20 MS/s), reported by the flow bench and gating
 nothing, is -1.88 ns. The four planted faults of the stage1 run are all
 caught: the bias start device left out (bias_startup), READY one amplify
 phase early (logic_bench), two of the four units of the constant-gm core
-left out (settling, 3.88 mV at ss_cold), which also moves the model's slew
+left out (settling, 4.72 mV at ss_cold), which also moves the model's slew
 rate, time constant and gain, and the hold cascode of the bootstrap with
 its body on the substrate in place of its own isolated p-well
-(tests/faults/cascode_body_on_substrate.patch, caught by bootstrap_stress
-at 3.04 V).
+(tests/faults/cascode_body_on_substrate.patch, caught by
+bootstrap_stress_high_supply at 3.045 V).
 
 The comparator offset rows have a row on each side of the distribution,
 because sign-off takes 3 sigma about the mean on the side of the limit.
 
 The trim search of the stage1 run chose code 19 at tt, ss_hot and ss_cold
-and 20 at ff_cold. Over the mismatch samples it chose 19, 19, 19, 19, 19 at
-tt and 19, 18, 19, 18, 19 at ss_hot. The latch rises 0.11 to 0.20 ns after
+and 20 at ff_cold. Over the mismatch samples it chose 20, 19, 19, 19, 19 at
+tt and 19, 19, 19, 19, 19 at ss_hot. The latch rises 0.11 to 0.20 ns after
 the summing-node switches have opened (convert deck's own measure, every
 corner).
 
@@ -149,7 +157,7 @@ common mode within 6.3 mV of VCM at every corner, with no hold carrying more
 than 0.02 nA, before it measures the margins (core run). The differential
 crossover is 44 to 71 MHz, the gain margin 22.7 to 27.6 dB, and the CM
 crossover 17 to 26 MHz, 0.37 to 0.39 of the differential one (stage1 run).
-The settle deck gives an output CM error of 1.7 to 7.4 mV 20 ns into phi2,
+The settle deck gives an output CM error of 1.5 to 6.8 mV 20 ns into phi2,
 the largest at ss_hot, and 1.5 to 8.6 mV at 40 ns, the largest at ss_cold
 (stage1 run). The OTA
 open-loop bench (benches/ota_open.sp, `signoff sim` at tt, extracted OTA)
@@ -281,53 +289,44 @@ the plan, with the run that covers each finding, in the design review.
 Each bench run is one ngspice process on one core, and a command bench runs
 its simulations one after another. CI's budget is CPU time, because CI may
 run on a machine of 2 cores: the plan allows the stage1 and core
-configurations 11,000 CPU seconds once the bootstrap stress bench runs at
-every corner, and this step aims at 10,000. The table gives user and system
-CPU seconds of the runs of the CI run of section 8 (commit f064856), taken
-from /proc every 0.25 s by each run's folder, and the wall time of one run,
-with eight runs at a time on an 8-core machine. The plan's budget is in
-minutes of one core a run; it set none for the offset, sine and stress
-benches.
+configurations 11,000 CPU seconds now that the bootstrap stress bench runs
+at every corner. The table gives user and system CPU seconds of the runs of
+the CI run of section 8 (commit 4948681), taken from /proc every 0.25 s by
+each run's folder, with eight runs at a time on an 8-core machine. A planted
+fault's run counts with its bench's run of the same corner. The plan's
+budget is in minutes of one core a run; it set none for the offset, sine
+and stress benches.
 
-| Bench | Runs | CPU of one run | CPU of all runs | Wall time of one run | Budget of the plan |
-|---|---|---|---|---|---|
-| convert (23 conversions) | 9 (4 corners, 5 samples) | 133 to 206 s | 1,535 s | 133 to 207 s | 4 min |
-| settle (10 and 20 MS/s) | 8 | 12 to 19 s | 127 s | 12 to 20 s | 1 min |
-| loop | 4 | 14 to 19 s | 69 s | 14 to 19 s | 0.5 min |
-| trim (search and check) | 14 | 149 to 291 s | 3,081 s | 150 to 294 s | 6 min |
-| wake (three cases in one transient) | 4 | 191 to 223 s | 849 s | 192 to 224 s | 1.5 min |
-| power (logic as kit cells, awake start) | 1 | 70 s | 70 s | 71 s | 3 min |
-| pdcurrent | 4 | 6 to 8 s | 30 s | 6 to 8 s | 1 min |
-| startup | 4 | 2 s | 8 s | 2 s | 0.3 min |
-| offset (comparator offset, mismatch) | 30 | 10 to 15 s | 341 s | 10 to 15 s | |
-| sine (64 conversions) | 6 (4 corners at 10 MS/s, ss_cold and tt at 20 MS/s) | 325 to 419 s | 2,308 s | 327 to 422 s | |
-| stress (five conversions, input at both ends) | 1 (ff_cold) | 47 s | 47 s | 47 s | |
-| model (two block runs, bias and ladder, model search, trim deck) | 4 | 131 to 144 s | 542 s | 133 to 144 s | 3 min |
-| sndr (as model, plus a tracking run of the array, a .noise run, an AC run and three model conversions) | 4 | 383 to 397 s | 1,558 s | 389 to 402 s | 1 min |
-| logic (logic bench and reset test in Icarus) | 1 | 0.2 s | 0.2 s | 0.3 s | 4 min with flow |
-| flow (OpenROAD, then timing at 200 and 400 MHz) | 1 | 71 s | 71 s | 78 s | 4 min with logic |
-| planted faults of stage1 (settling at 4 corners, stress, start-up, logic) | 4 | 0.3 to 49 s | 103 s | 0.5 to 50 s | 2.5 min |
-| core configuration (DRC, LVS, extraction, loop at 4 corners, layout fault) | 1 | 78 s | 78 s | 31 s | |
+| Bench | Runs | CPU of one run | CPU of all runs | Budget of the plan |
+|---|---|---|---|---|
+| trim (search and check) | 14 | 219 to 402 s | 4,302 s | 6 min |
+| sine (64 conversions) | 6 (4 corners at 10 MS/s, ss_cold and tt at 20 MS/s) | 571 to 654 s | 3,661 s | |
+| convert (23 conversions) | 9 (4 corners, 5 samples) | 185 to 260 s | 2,136 s | 4 min |
+| sndr (as model, plus a tracking run of the array, a .noise run, an AC run and three model conversions) | 4 | 471 to 514 s | 1,937 s | 1 min |
+| wake (three cases in one transient) | 4 | 287 to 354 s | 1,300 s | 1.5 min |
+| model (two block runs, bias and ladder, model search, trim deck) | 4 | 223 to 250 s | 943 s | 3 min |
+| stress (from power-down to a shutdown, its fault with ss_hot at 1.89 V) | 5 | 67 to 162 s | 506 s | |
+| settle (10 and 20 MS/s, the settling fault) | 8 | 25 to 68 s | 390 s | 1 min |
+| offset (comparator offset, mismatch) | 30 | 9 to 13 s | 320 s | |
+| power (logic as kit cells, awake start) | 1 | 135 s | 135 s | 3 min |
+| loop | 4 | 27 to 30 s | 112 s | 0.5 min |
+| flow (OpenROAD, then timing at 200 and 400 MHz) | 1 | 70 s | 70 s | 4 min with logic |
+| pdcurrent | 4 | 8 to 12 s | 38 s | 1 min |
+| startup (and the start-up fault) | 4 | 4 to 5 s | 17 s | 0.3 min |
+| logic (logic bench and reset test in Icarus) | 1 | 0.2 s | 0.2 s | 4 min with flow |
 
-The runs in folders add up to 10,819 s, and signoff, make, the unit tests
-and the builds to about 90 s more. The trim, model and sndr decks run at
-reltol 1e-4, held against a control run at 1e-5. The block runs of the
-model and sndr benches, the settle deck and the power-down deck open their
-time step where nothing switches, and the transient decks solve with KLU
-(design notes, section 15).
-
-The convert bench's deck did not change between the CI runs of ec2a851
-(1,224 s) and f064856 (1,535 s), nor the sine bench's (2,285 and 2,308 s),
-so the CPU time of the same runs varies by up to a quarter from one CI run
-to the next on this machine. The wake bench is over its budget of 1.5
-minutes by up to 133 s, because its third case sleeps 20 us and wakes the
-whole stage in the same transient as the first two cases, as the
-controller's co-simulation cannot be restarted within one ngspice run. The
-sndr bench repeats the model bench's block runs, since benches share no
-results, and adds its tracking run, so it is over its budget of 1 minute
-by up to 337 s. The other benches are within their budgets. The stage1
-sign-off run took 1,459 s for its rows and 51 s for its planted faults, and
-the core run about 31 s.
+The runs in folders add up to 15,865 s, and signoff, make, the unit tests
+and the builds to about 110 s more. The whole run took 15,977 CPU seconds,
+over the plan's 11,000. A CI run of the landed commit ec8aa19 in a fresh
+clone on the same day took 11,402 s. Side by side, the repaired bootstrap
+costs 14 to 24 % more on each deck that simulates the whole stage, the
+stress bench's five runs add about 500 s, and at the ss and ff corners the
+operating points of decks that start without the boost capacitors' charge
+still need source stepping (design notes, 15.10). The trim, model and sndr
+decks run at reltol 1e-4, held against a control run at 1e-5. The block
+runs of the model and sndr benches, the settle deck and the power-down
+deck open their time step where nothing switches, and the transient decks
+solve with KLU (design notes, section 15).
 
 ## 7. Repository
 
@@ -335,9 +334,9 @@ the core run about 31 s.
 |---|---|
 | spice/ | leaf blocks, bootstrap included, parents and top levels |
 | rtl/ | controller and its d_cosim wrapper |
-| benches/ | ngspice decks of the sign-off rows and of the blocks, the sine deck (whole stage on a tone near Nyquist), the stress deck (bootstrap device voltages), the array-only tracking deck used by the sndr bench (track.sp), the boost capacitors' initial charge for decks that start awake (awake.sp), the noise deck, the three-path comparison and its plain folded cascode |
+| benches/ | ngspice decks of the sign-off rows and of the blocks, the sine deck (whole stage on a tone near Nyquist), the stress deck (the bootstrap from a wake to a shutdown), the array-only tracking deck used by the sndr bench (track.sp), the boost capacitors' initial charge for decks that start awake (awake.sp), the noise deck, the three-path comparison and its plain folded cascode |
 | model/ | real-number model and its two drivers (trim points, sine) |
-| tools/ | residue and loop-gain figures, trim search, model and SNDR benches, sine figures (sine.py), device voltages of the bootstrap (stress.py), logic bench runner, gate netlist writer |
+| tools/ | residue and loop-gain figures, trim search, model and SNDR benches, sine figures (sine.py), device voltages, bottom plates and input-pin charge of the bootstrap (stress.py), logic bench runner, gate netlist writer |
 | flow/ | OpenROAD flow script, design configuration, constraints and timing script of the controller, and its command bench |
 | layout/ | drawing script of the OTA and CMFB, coupling figures, picture writer |
 | tests/ | unit tests, RTL test, logic bench and reset test, planted faults |
@@ -356,29 +355,26 @@ prints its own wall time and CPU time (user and system of every child).
 signoff/core.toml and signoff/stage1.toml, and the coupling figures of the
 extracted OTA.
 
-Run as CI runs it, in a fresh clone of commit f064856 with an empty HOME
+Run as CI runs it, in a fresh clone of commit 4948681 with an empty HOME
 and CI=true, a copy of the shared workspace beside it, on the 8-core machine
-of section 6, it took 1545 s of wall time (25.8 minutes) and 10,927 CPU
-seconds (10,792 user, 135 system). 415 unit tests passed, the RTL test gave
-7300 passed and 0 failed, core and stage1 both ended SIGNOFF PASS with
-their planted faults caught (one in core, four in stage1), the lock check
-of both passed, and the coupling of each output to each summing node
-printed 0.0000 fF. The CPU time is over the 10,000 s that this step aims
-at. Run again the same way, commit 6cc5cfa, whose circuits, decks and
-scripts are those of f064856 and whose change is to the documents alone,
-took 1240 s and 8,601 CPU seconds (8,494 user, 107 system), with every
-check and figure as above. Commit 2d413c1, documents alone again, took 1308 s and
-9,214 CPU seconds (9,099 user, 115 system), with every check as above. Commit
-bc2e72b, run under `time`, took 1452 s and 10,449 CPU seconds (10,318
-user, 131 system), again with every check as above. The same code therefore takes 8,601 to 10,927
-CPU seconds on this machine, and signoff/pending keeps the aim as not held
-reliably. The same way, commit ec2a851 (the
-tracking deck on KLU at a 0.25 ns step, the settle deck without its
-boost-capacitor start) took 1394 s and 9,744 CPU seconds, and commit
-7692c22 (before KLU) 1797 s and 12,341 CPU seconds. In the plan's
-reference run of commit 1291f26 (12,661 CPU seconds) the offset bench, whose
-deck did not change until f064856, took 408 s, against 462 and 458 s in the
-runs of 7692c22 and ec2a851 here.
+of section 6, under `time`, it took 2237 s of wall time (37.3 minutes) and
+15,977 CPU seconds (15,806 user, 170 system). 429 unit tests passed, the
+RTL test gave 7300 passed and 0 failed, core and stage1 both ended SIGNOFF
+PASS with their planted faults caught (one in core, four in stage1), the
+lock check of both passed, and the coupling of each output to each summing
+node printed 0.0000 fF. The CPU time is over the plan's 11,000 s, and
+signoff/pending keeps it as not met. The landed commit ec8aa19, run the
+same way on the same day, took 1750 s and 11,402 CPU seconds (11,255 user,
+147 system), with both configurations SIGNOFF PASS.
+
+The landed stage's CI runs, the same way, took 8,601 to 12,341 CPU seconds:
+commit f064856 1545 s and 10,927 s, 6cc5cfa (documents alone) 1240 s and
+8,601 s, 2d413c1 (documents alone) 1308 s and 9,214 s, bc2e72b (README
+alone, under `time`) 1452 s and 10,449 s, ec2a851 1394 s and 9,744 s, and
+7692c22 1797 s and 12,341 s. In the plan's reference run of commit 1291f26
+(12,661 CPU seconds) the offset bench took 408 s, against 320 to 462 s in
+the runs here.
+
 The install steps of .ci/run and `make unit-test` were also run in a fresh
 clone with an empty HOME and the Debian /usr/bin/python3 first on PATH; the
-virtual environment was made and the 415 unit tests passed.
+virtual environment was made and the 415 unit tests of that step passed.
