@@ -1307,10 +1307,10 @@ and the last is a reported figure that gates nothing.
      - The edge logic's nodes are kicked up to about 40 mV past the rails
        at 1.89 V. Three attempts are recorded in the design notes, 16.4.
    * - CI time against the plan's budget
-     - 15,977 CPU seconds in the CI run of 4948681 against 11,000 s
-       (section 8 of the README)
-     - The repaired bootstrap and the stress bench's new runs add to every
-       whole-stage transient (design notes, 15.10).
+     - 15,977 CPU seconds in the CI run of 4948681 and 13,742 s in that
+       of 149c3e8, the same code, against 11,000 s (README, section 8)
+     - The repaired bootstrap makes each whole-stage transient 14 to 24 %
+       longer, and the stress bench adds five runs (design notes, 15.10).
    * - Noise of the amplify phase against the plan's budget
      - 231.6 to 295.6 uV rms input-referred against the plan's 95 uV (sndr
        bench of the stage1 run, extracted). The SNDR stretch row is still

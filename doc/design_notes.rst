@@ -830,9 +830,11 @@ README's table.
 15.10 CPU time of the bootstrap repair
    The CI run of 4948681, with the repaired bootstrap, the stress bench
    from a wake at every corner and its fault, took 15,977 CPU seconds
-   (2237 s of wall time), against the plan's 11,000. A CI run of the
+   (2237 s of wall time), against the plan's 11,000, and that of 149c3e8,
+   the same code, 13,742 s (1916 s) with the same figures. A CI run of the
    landed commit ec8aa19 in a fresh clone on the same day took 11,402 CPU
-   seconds (1750 s), so the repair costs about 4,600 s in CI runs. Pairs
+   seconds (1750 s), so the repair costs about 2,300 to 4,600 s in CI
+   runs. Pairs
    of runs side by side, each with the landed and the repaired circuits,
    give the cost of the circuit itself: the trim bench at tt 280 s against
    245 s (`signoff sim` under `time`), the wake deck at tt 371 s against

@@ -12,14 +12,14 @@ bot_min_v.
 It also reads each input pin's current through the bench's series resistor
 (benches/fixture.sp). Around each edge of track (driven phi1 high and
 power-down low), from 1 ns before to 4 ns after, it takes the charge that
-each pin draws. A fall of phi1 is judged where both sources stand still (an
-end of track by power-down is printed, not judged, since the summing nodes
-then move with VCMI while the switches let go); a rise
-where the differential source has stood at zero since the previous rise, so
-the plates already sit at the input. crowbar_rise_pc and crowbar_fall_pc
-are the largest of these in size. input_charge_pc is the largest net charge
-a pin draws in one conversion (rise to rise), input_peak_ma its largest
-current.
+each pin draws. A fall of phi1 is judged where both sources stand still. A
+rise is judged where the differential source has stood at zero since the
+previous rise, so the plates already sit at the input. An end of track by
+power-down is printed and not judged, since the summing nodes then follow
+VCMI down while the switches let go. crowbar_rise_pc and crowbar_fall_pc
+are the largest judged charges in size, input_charge_pc the largest net
+charge a pin draws in one conversion (rise to rise), and input_peak_ma its
+largest current.
 
     python3 tools/stress.py [FOLDER]      FOLDER defaults to $SIGNOFF_DIR
 """

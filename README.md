@@ -365,7 +365,11 @@ lock check of both passed, and the coupling of each output to each summing
 node printed 0.0000 fF. The CPU time is over the plan's 11,000 s, and
 signoff/pending keeps it as not met. The landed commit ec8aa19, run the
 same way on the same day, took 1750 s and 11,402 CPU seconds (11,255 user,
-147 system), with both configurations SIGNOFF PASS.
+147 system), with both configurations SIGNOFF PASS. Commit 149c3e8, whose
+circuits, decks and scripts are those of 4948681 and whose change is to
+the documents alone, run the same way under `time`, took 1916 s and 13,742
+CPU seconds (13,590 user, 152 system), with the same checks and every
+figure of the stage1 run the same as in the run of 4948681.
 
 The landed stage's CI runs, the same way, took 8,601 to 12,341 CPU seconds:
 commit f064856 1545 s and 10,927 s, 6cc5cfa (documents alone) 1240 s and
