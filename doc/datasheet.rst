@@ -392,8 +392,9 @@ them, the gates rise with the bottom plate still on VSSA, the bottom plate
 is released, and a transmission gate driven from VDDA lifts it to the
 input. The gates then sit 0.93 VDDA - 0.026 VIN above the input in steady
 conversion (0.928 to 0.945 VDDA over the corners, design notes, 16.9), so
-the on-resistance no longer follows the signal, and charge sharing with
-the gate load of about 85 fF takes about 7 % of the drive. As phi1 falls
+the on-resistance no longer follows the signal. Charge sharing with the
+gate load takes about 7 % of the drive, which with the 1.2 pF capacitor
+puts that load near 85 fF (estimated from the share, not extracted). As phi1 falls
 the order reverses: the transmission gate opens, the bottom plate returns
 to VSSA, and the pull-down takes the gates while the pass pfet still holds
 them. The signal that ties the bottom plate to the input and the one that

@@ -939,7 +939,9 @@ that deck (seven conversions, the same edges judged) with the same figures
 
 16.7 VDDA lost with EN high
    A variant of the stress deck (VDDA from 1.89 V to 0 in 10 ns in the
-   fourth phi1 at ff_cold, EN, CLK, VDDD and the +0.8 V input kept) leaves
+   fourth phi1 at ff_cold, EN, CLK, VDDD and the +0.8 V input kept), run by
+   `signoff sim` on the first form of the repair, whose MCH, MCS and NAND
+   of P1 are those kept, leaves
    G and TOP at 2.71 V with nothing to discharge them: MCH reads 2.72 V
    from gate to source and MCS from gate to drain, the NAND of P1 2.10 V,
    and VINP draws 3.6 mA through the n-wells of its pfets on the dead VDDA.
@@ -993,10 +995,10 @@ that deck (seven conversions, the same edges judged) with the same figures
 16.9 Initial charge of a stage that starts awake
    benches/awake.sp started each boost capacitor at VDDA above the input,
    which over-boosted the first conversion of every deck that starts awake.
-   In steady conversion the woken stress run reads G - VIN = 0.934 VDDA -
-   0.026 VIN at tt (0.928 to 0.945 VDDA and 0.023 to 0.029 over the
-   corners), and its first conversion after power-down reads the same
-   within 2 mV, since power-down leaves the capacitor charged as a hold
+   In steady conversion the woken stress run (stage1 run of the CI run of
+   4948681, schematic bootstrap) reads G - VIN = 0.934 VDDA - 0.026 VIN at
+   tt (0.928 to 0.945 VDDA and 0.023 to 0.029 over the corners), and its
+   first conversion after power-down reads the same within 2 mV, since power-down leaves the capacitor charged as a hold
    phase does. awake.sp now starts G and TOP at that level.
 
 16.10 Operating point of the edge logic
