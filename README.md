@@ -369,7 +369,12 @@ same way on the same day, took 1750 s and 11,402 CPU seconds (11,255 user,
 circuits, decks and scripts are those of 4948681 and whose change is to
 the documents alone, run the same way under `time`, took 1916 s and 13,742
 CPU seconds (13,590 user, 152 system), with the same checks and every
-figure of the stage1 run the same as in the run of 4948681.
+figure of the stage1 run the same as in the run of 4948681. Commit f828a45,
+documents alone again, run the same way under `time`, took 1951 s of wall
+time and 14,003 CPU seconds (13,847 user, 156 system), both configurations
+SIGNOFF PASS with every planted fault caught, 429 unit tests passed, the
+RTL test 7300 passed and 0 failed, the coupling 0.0000 fF, and the same
+figures again.
 
 The landed stage's CI runs, the same way, took 8,601 to 12,341 CPU seconds:
 commit f064856 1545 s and 10,927 s, 6cc5cfa (documents alone) 1240 s and
