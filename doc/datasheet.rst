@@ -267,19 +267,20 @@ schematic", because the stage is not extracted whole).
      - 1.0 max
      - wake, extracted
    * - Power at 10 MS/s, logic included, references excluded (mW)
-     - tt only
+     - tt only, controller as the kit cells' schematic netlists, without
+       junction areas or wiring, which understates the logic's part
      -
      - 0.89
      -
      - 3.6 max
-     - power, extracted, controller as kit cells
+     - power, extracted
    * - Power-down current, supplies and reference pins, CLK stopped (uA)
-     - 85 C
+     - 85 C, VDDA = VDDD, kit cells' schematic netlists
      - 0.0092
      - 0.060
      - 0.49
      - 2.0 max
-     - pdcurrent, extracted, controller as kit cells
+     - pdcurrent, extracted
    * - Bias start-up to 1 % of final current (ns)
      - worst of supply ramp and PD
      - 104
@@ -288,7 +289,8 @@ schematic", because the stage is not extracted whole).
      - 200 max
      - startup, schematic
    * - Comparator trip error, mean -/+ 3 sigma (mV)
-     - 30 samples at tt, high / low comparator
+     - 30 samples at tt, high / low comparator, each comparator on its own
+       input, latched every 10 ns
      - -38.5 / -31.9
      -
      - +30.1 / +29.5
@@ -378,6 +380,9 @@ schematic", because the stage is not extracted whole).
      - 60.12
      - 58 min, missed
      - sine, extracted
+
+The trip error at one latch every 100 ns, the conversion's rate, was not
+measured.
 
 3.3 Sampling
 ------------
@@ -667,11 +672,15 @@ from the logic bench (controller RTL with the model in Icarus).
      - 0.0001
      - 0.0003
      - mV
-   * - Current in power-down at 85 C, CLK stopped (pdcurrent)
+   * - Current in power-down at 85 C, CLK stopped, VDDA = VDDD, kit cells'
+       schematic netlists (pdcurrent)
      - 0.0092
      - 0.060
      - 0.49
      - uA
+
+With VDDA at 1.89 V and VDDD at 1.71 V the current is 1.22 uA at ff and 85 C
+(design notes, 16.8).
 
 The wake bench covers three cases in one transient: a supply ramp with EN
 high, EN low for 300 ns with CLK running, and a sleep of 20 us with CLK

@@ -337,10 +337,11 @@ Fourth round
 
 A fourth review read the bootstrapped front end and the CI run that landed
 it, ran that run again in a fresh clone pinned to 2 cores, and read the
-repair plan. The rows below are those of the run-time step and of the
-bootstrap's repair. Those of the sine against the reference at the pins
-(Y4 and Z3) come with the step that judges the trim and the sine against
-the pins, which builds their fixes, and are not listed here yet.
+repair plan. The rows below are those of the run-time step, of the
+bootstrap's repair and of the conditions in the datasheet. Those of the sine
+against the reference at the pins (Y4 and Z3) come with the step that judges
+the trim and the sine against the pins, which builds their fixes, and are not
+listed here yet.
 
 .. list-table::
    :header-rows: 1
@@ -504,3 +505,10 @@ the pins, which builds their fixes, and are not listed here yet.
        run and says so; the drawn step checks it against a woken run.
      - The first conversion of the woken stress run against its steady
        ones: the same within 2 mV (design notes, 16.9).
+   * - Z8
+     - Power, power-down current and comparator trip error were given
+       without their conditions: kit cells' schematic netlists, equal
+       supplies, one latch every 10 ns.
+     - minor
+     - The datasheet and the README state them.
+     - Reading of both documents.

@@ -67,8 +67,8 @@ lists the stretch rows and the plan targets still missed.
 | jump_trimmed, residue jump after trim | at most 0.2 % | 0.048 % | ff_cold | 0.0053 to 0.048 | stage1 |
 | jump_trimmed_mismatch, 5 samples at tt and ss_hot | at most 0.2 % | 0.047 % | ss_hot sample 1 | 0.0029 to 0.047 | stage1 |
 | wake, sixth phi2 after EN against steady state, worst of three cases | at most 1 mV | 0.0003 mV | ff_cold | 0.0000 to 0.0003 | stage1 |
-| power at 10 MS/s, logic as kit cells | at most 3.6 mW | 0.89 mW | tt | | stage1 |
-| powerdown_current at 85 C, supplies and reference pins | at most 2 uA | 0.49 uA | ff_cold | 0.0092 to 0.49 | stage1 |
+| power at 10 MS/s, controller as the kit cells' schematic netlists, without junction areas or wiring, which understates the logic's part | at most 3.6 mW | 0.89 mW | tt | | stage1 |
+| powerdown_current at 85 C, supplies and reference pins, VDDA = VDDD, kit cells' schematic netlists | at most 2 uA | 0.49 uA | ff_cold | 0.0092 to 0.49 | stage1 |
 | bias_startup | at most 200 ns | 141 ns | ss_hot | 104 to 141 | stage1 |
 | model_jump, threshold jump of the model against the transistors (model) | at most 0.03 % | 0.00074 % | ss_cold | 0.00019 to 0.00074 | stage1 |
 | logic_bench, failed checks of the controller bench around the model | 0 | 0 | | | stage1 |
@@ -77,8 +77,8 @@ lists the stretch rows and the plan targets still missed.
 | flow_setup, worst of slow and fast with 5 % derate, 200 MHz | at least 0 ns | 0.50 ns | | | stage1 |
 | flow_hold, worst of slow and fast with 5 % derate | at least 0 ns | 0.137 ns | | | stage1 |
 | convert_mismatch (project row), 5 samples at tt | at most 1 LSB | 0.63 LSB | tt sample 1 | 0.50 to 0.63 | stage1 |
-| comparator_offset_high and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | -38.5 mV | tt | -38.5 to +30.1 | stage1 |
-| comparator_offset_low and _below (project rows), mean +/- 3 sigma of 30 samples at tt | within +/-50 mV | -31.9 mV | tt | -31.9 to +29.5 | stage1 |
+| comparator_offset_high and _below (project rows), mean +/- 3 sigma of 30 samples at tt, each comparator on its own input, latched every 10 ns | within +/-50 mV | -38.5 mV | tt | -38.5 to +30.1 | stage1 |
+| comparator_offset_low and _below (project rows), mean +/- 3 sigma of 30 samples at tt, each comparator on its own input, latched every 10 ns | within +/-50 mV | -31.9 mV | tt | -31.9 to +29.5 | stage1 |
 | reset_residue (project row), residue 0.5 ns before phi2 | at most 50 mV | 4.13 mV | ss_hot | 1.19 to 4.13 | stage1 |
 | sine_thd (project row), THD of a -1 dBFS tone at 4.84 MHz, harmonics 2 to 5 of the unquantised rebuild, whole stage in transistors without device noise, 10 MS/s | at most -70 dBc | -76.5 dBc | ss_hot | -80.5 to -76.5 | stage1 |
 | bootstrap_stress (project row), worst gate-source, gate-drain, drain-source or junction voltage of a bootstrap or input-switch device, from power-down through a wake, +/-0.8 V inputs, EN falling in track and both supplies going down | at most 1.98 V | 1.969 V | ff_cold | 1.780 to 1.969 | stage1 |
