@@ -680,7 +680,7 @@ from the logic bench (controller RTL with the model in Icarus).
      - uA
 
 With VDDA at 1.89 V and VDDD at 1.71 V the current is 1.22 uA at ff and 85 C
-(design notes, 16.8).
+(`signoff sim` of pdcurrent, extracted OTA and CMFB; design notes, 16.8).
 
 The wake bench covers three cases in one transient: a supply ramp with EN
 high, EN low for 300 ns with CLK running, and a sleep of 20 us with CLK

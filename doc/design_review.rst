@@ -337,11 +337,11 @@ Fourth round
 
 A fourth review read the bootstrapped front end and the CI run that landed
 it, ran that run again in a fresh clone pinned to 2 cores, and read the
-repair plan. The rows below are those of the run-time step, of the
-bootstrap's repair and of the conditions in the datasheet. Those of the sine
-against the reference at the pins (Y4 and Z3) come with the step that judges
-the trim and the sine against the pins, which builds their fixes, and are not
-listed here yet.
+repair plan. The rows below are those of the run-time step and of the
+bootstrap's repair. Those of the sine against the reference at the pins
+(Y4 and Z3) come with the step that judges the trim and the sine against
+the pins, which builds their fixes, and are not listed here yet. The last
+row, Z8, was found after that review, in the datasheet's conditions.
 
 .. list-table::
    :header-rows: 1

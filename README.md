@@ -374,16 +374,17 @@ documents alone again, run the same way under `time`, took 1951 s of wall
 time and 14,003 CPU seconds (13,847 user, 156 system), both configurations
 SIGNOFF PASS with every planted fault caught, 429 unit tests passed, the
 RTL test 7300 passed and 0 failed, the coupling 0.0000 fF, and the same
-figures again. Commit fc0f42a, documents alone, run the same way under
-`time` on a later day but with no shared workspace beside the clone, so
-that its lock checks read N/A (`signoff lock` in the working tree printed
-LOCK PASS), took 4378 s of wall time and 31,380 CPU seconds (31,141 user,
-239 system), both configurations SIGNOFF PASS with every planted fault
-caught, 429 unit tests passed, the RTL test 7300 passed and 0 failed, the
-coupling 0.0000 fF, and every figure of the stage1 run the same as in the
-run of 4948681. On that day's machine the offset bench alone at tt
-(`signoff sim`, 31 runs) took 750 CPU seconds against the 320 s of the
-table of section 6, so the machine, not the change, doubled the time.
+figures again. Commit fc0f42a, documents alone, run the same way on a
+later day, timed by the "CI time" line of .ci/run and with no shared
+workspace beside the clone, so that its lock checks read N/A (`signoff
+lock` in the working tree printed LOCK PASS), took 4378 s of wall time and
+31,380 CPU seconds (31,141 user, 239 system), both configurations SIGNOFF
+PASS with every planted fault caught, 429 unit tests passed, the RTL test
+7300 passed and 0 failed, the coupling 0.0000 fF, and every figure of the
+stage1 run the same as in the run of 4948681 to the digits of section 2.
+On that day's machine the offset bench alone at tt (`signoff sim`, 30
+runs, under `time`) took 757 CPU seconds against the 320 s of the table of
+section 6: the same code took more than twice the time.
 
 The landed stage's CI runs, the same way, took 8,601 to 12,341 CPU seconds:
 commit f064856 1545 s and 10,927 s, 6cc5cfa (documents alone) 1240 s and
