@@ -384,7 +384,15 @@ PASS with every planted fault caught, 429 unit tests passed, the RTL test
 stage1 run the same as in the run of 4948681 to the digits of section 2.
 On that day's machine the offset bench alone at tt (`signoff sim`, 30
 runs, under `time`) took 757 CPU seconds against the 320 s of the table of
-section 6: the same code took more than twice the time.
+section 6: the same code took more than twice the time. Commit 7a0125a,
+documents alone, run the same day in a fresh clone with an empty HOME,
+CI=true and a copy of the shared workspace beside it, under `time`, took
+5205 s of wall time and 36,949 CPU seconds (36,680 user, 269 system), both
+configurations SIGNOFF PASS with the lock compared and passed and every
+planted fault caught, 429 unit tests passed, the RTL test 7300 passed and
+0 failed, the coupling 0.0000 fF, and every figure of its stage1 report
+equal to that of the run of fc0f42a. That is over three times the plan's
+11,000 CPU seconds, and signoff/pending keeps the budget as not met.
 
 The landed stage's CI runs, the same way, took 8,601 to 12,341 CPU seconds:
 commit f064856 1545 s and 10,927 s, 6cc5cfa (documents alone) 1240 s and
